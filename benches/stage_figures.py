@@ -1,0 +1,343 @@
+#!/usr/bin/env python3
+"""Stage figures from the stage testbench's waveforms."""
+import os
+import sys
+
+import numpy as np
+
+MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
+WARMUP_READS = 2
+TAU_MIN_STEP = 0.3
+TAU_FLOOR = 50e-6
+
+
+class BenchError(Exception):
+    pass
+
+
+def read_table(path, required=()):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale."""
+    if not os.path.exists(path):
+        raise BenchError(f"missing {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise BenchError(f"unreadable {path}: {error}") from error
+    if not header or data.size == 0 or data.shape[1] != len(header):
+        raise BenchError(f"garbled {path}: {len(header)} names, {data.shape[1] if data.size else 0} columns")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"garbled {path}: values that are not numbers")
+    table = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    missing = [name for name in required if name not in table]
+    if missing:
+        raise BenchError(f"{path} lacks {', '.join(missing)}")
+    if np.any(np.diff(table["time"]) < 0):
+        raise BenchError(f"garbled {path}: time runs backwards")
+    return table
+
+
+def crossings(time, value, level, rising):
+    """Times at which value crosses level in one direction, linearly interpolated."""
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def at(time, value, instant):
+    return float(np.interp(instant, time, value))
+
+
+def decision(d1, d0, vddd):
+    """Stage decision D from the level-down bits: 10 is +1, 01 is 0, 00 is -1."""
+    bits = (d1 > vddd / 2, d0 > vddd / 2)
+    codes = {(True, False): 1, (False, True): 0, (False, False): -1}
+    if bits not in codes:
+        raise BenchError(f"invalid code d1 d0 = {int(bits[0])}{int(bits[1])}")
+    return codes[bits]
+
+
+def worst(values):
+    """Largest magnitude, sign kept."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise BenchError("nothing to take the worst of")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def residues(signals, vddd, warmup=WARMUP_READS):
+    """Per-cycle residue records read at the fall of the next stage's p1e."""
+    time = signals["time"]
+    reads = crossings(time, signals["v(xload.p1e)"], vddd_or_half(signals), rising=False)
+    samples = crossings(time, signals["v(xdut.p1e)"], vddd_or_half(signals), rising=False)
+    records = []
+    for read in reads[warmup:]:
+        earlier = samples[samples < read]
+        if earlier.size == 0:
+            raise BenchError(f"no sampling edge before the read at {read * 1e9:.2f} ns")
+        sample = earlier[-1]
+        vin = at(time, signals["v(vinp)"] - signals["v(vinn)"], sample)
+        vref = at(time, signals["v(refp)"] - signals["v(refn)"], read)
+        vout = at(time, signals["v(voutp)"] - signals["v(voutn)"], read)
+        code = decision(at(time, signals["v(d1)"], read), at(time, signals["v(d0)"], read), vddd)
+        records.append({"sample": sample, "read": read, "vin": vin, "vref": vref, "vout": vout,
+                        "code": code, "error": vout - (2 * vin - code * vref)})
+    if not records:
+        raise BenchError("no residue was read")
+    return records
+
+
+def vddd_or_half(signals):
+    """Half of the stage supply, the 50 % level of every phase."""
+    return float(np.median(signals["v(vdd)"])) / 2
+
+
+def held_code_errors(signals, records, vddd):
+    """Reads whose d1 d0 changed between the end of p2 and the middle of the next p1."""
+    time = signals["time"]
+    rises = crossings(time, signals["v(xdut.p1e)"], vddd_or_half(signals), rising=True)
+    falls = crossings(time, signals["v(xdut.p1e)"], vddd_or_half(signals), rising=False)
+    errors = 0
+    for record in records:
+        start = rises[rises > record["read"]]
+        if start.size == 0:
+            continue
+        end = falls[falls > start[0]]
+        if end.size == 0:
+            continue
+        middle = 0.5 * (start[0] + end[0])
+        held = decision(at(time, signals["v(d1)"], middle), at(time, signals["v(d0)"], middle), vddd)
+        errors += held != record["code"]
+    return errors
+
+
+def settling_tau(signals, records, phase):
+    """Largest closed-loop time constant from the error at 20 % and 40 % of the amplify phase."""
+    time = signals["time"]
+    half = vddd_or_half(signals)
+    starts = crossings(time, signals["v(xdut.p2e)"], half, rising=True)
+    vout = signals["v(voutp)"] - signals["v(voutn)"]
+    taus = []
+    previous = None
+    for record in records:
+        start = starts[starts < record["read"]]
+        if start.size == 0 or previous is None:
+            previous = record
+            continue
+        step = record["vout"] - previous["vout"]
+        previous = record
+        if abs(step) < TAU_MIN_STEP:
+            continue
+        first, second = start[-1] + 0.2 * phase, start[-1] + 0.4 * phase
+        error_first = at(time, vout, first) - record["vout"]
+        error_second = at(time, vout, second) - record["vout"]
+        if abs(error_second) < TAU_FLOOR or error_first * error_second <= 0:
+            continue
+        taus.append((second - first) / np.log(abs(error_first) / abs(error_second)))
+    if not taus:
+        raise BenchError("no step was large and slow enough to fit a time constant")
+    return max(taus)
+
+
+def average(time, value, start, stop):
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise BenchError("power window holds no samples")
+    return float(np.trapezoid(value[window], time[window]) / (time[window][-1] - time[window][0]))
+
+
+def power(signals, records, vdd, vddd):
+    """Stage power in mW: both supplies, the bias current and each pin's current at vdd."""
+    time = signals["time"]
+    start, stop = records[0]["read"], records[-1]["read"]
+    parts = {
+        "power_vdd_mw": -vdd * average(time, signals["i(vvdd)"], start, stop),
+        "power_vddd_mw": -vddd * average(time, signals["i(vvddd)"], start, stop),
+        "power_bias_mw": -vdd * average(time, signals["i(vbsup)"], start, stop),
+    }
+    pins = 0.0
+    for name in ("i(vrefp)", "i(vrefn)", "i(vvcmo)", "i(vvcmi)", "i(vp1)", "i(vp2)", "i(vrange)"):
+        pins += vdd * abs(average(time, signals[name], start, stop))
+    parts["power_pins_mw"] = pins
+    parts = {name: value * 1e3 for name, value in parts.items()}
+    parts["power_mw"] = sum(parts.values())
+    return parts
+
+
+def phase_figures(signals):
+    """Phase widths at the pins and the decode's edge order, worst over the run, in ns."""
+    time = signals["time"]
+    half = vddd_or_half(signals)
+
+    def edges(name, rising):
+        return crossings(time, signals[name], half, rising)
+
+    def delays(later, earlier):
+        """Each later edge minus the latest earlier edge before it."""
+        out = [edge - earlier[earlier < edge][-1] for edge in later if np.any(earlier < edge)]
+        if not out:
+            raise BenchError("an edge pair was never seen")
+        return min(out)
+
+    p1_rise, p1_fall = edges("v(p1)", True), edges("v(p1)", False)
+    p2_rise, p2_fall = edges("v(p2)", True), edges("v(p2)", False)
+    figures = {
+        "p1_width_ns": delays(p1_fall, p1_rise),
+        "p2_width_ns": delays(p2_fall, p2_rise),
+        "gap12_ns": delays(p2_rise, p1_fall),
+        "gap21_ns": delays(p1_rise, p2_fall),
+        "p1d_after_p1e_ns": delays(edges("v(xdut.p1d)", False), edges("v(xdut.p1e)", False)),
+        "p2e_after_p1d_ns": delays(edges("v(xdut.p2e)", True), edges("v(xdut.p1d)", False)),
+        "p2d_after_p1d_ns": delays(edges("v(xdut.p2d)", True), edges("v(xdut.p1d)", False)),
+        "p2d_after_p2e_ns": delays(edges("v(xdut.p2d)", False), edges("v(xdut.p2e)", False)),
+        "p2d_after_next_p1e_ns": delays(edges("v(xdut.p2d)", False), edges("v(xload.p1e)", False)),
+        "p1e_after_p2d_ns": delays(edges("v(xdut.p1e)", True), edges("v(xdut.p2d)", False)),
+        "p1d_after_p2d_ns": delays(edges("v(xdut.p1d)", True), edges("v(xdut.p2d)", False)),
+        "reset_after_p2d_ns": delays(edges("v(xdut.p1r)", True), edges("v(xdut.p2d)", False)),
+        "p2e_after_reset_ns": delays(edges("v(xdut.p2e)", True), edges("v(xdut.p1r)", False)),
+    }
+    return {name: value * 1e9 for name, value in figures.items()}
+
+
+def reference_overlap(signals):
+    """Time in ns during which two reference enables were above half supply together."""
+    time = signals["time"]
+    half = vddd_or_half(signals)
+    high = sum((signals[name] > half).astype(int) for name in ("v(xdut.enp)", "v(xdut.enz)", "v(xdut.enn)"))
+    both = (high[:-1] > 1) | (high[1:] > 1)
+    return float(np.sum(np.diff(time)[both]) * 1e9)
+
+
+def join_lines(path):
+    if not os.path.exists(path):
+        raise BenchError(f"missing {path}")
+    lines = []
+    with open(path) as handle:
+        for raw in handle:
+            line = raw.split("$")[0].rstrip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                lines.append(line.strip().lower())
+    return lines
+
+
+def devices(netlist_paths, top):
+    """Flattened (name, drain, gate, source) of every MOSFET below the instance top."""
+    subcircuits, instances, current = {}, [], None
+    for path in netlist_paths:
+        for line in join_lines(path):
+            words = line.split()
+            if words[0] == ".subckt":
+                current = words[1]
+                subcircuits[current] = ([w for w in words[2:] if "=" not in w], [])
+            elif words[0] == ".ends":
+                current = None
+            elif current is not None:
+                subcircuits[current][1].append(words)
+            elif words[0].startswith("x"):
+                instances.append(words)
+    found = []
+
+    def expand(words, prefix, nets):
+        cell = next(w for w in reversed(words) if "=" not in w)
+        pins = words[1:words.index(cell)]
+
+        def net(name):
+            return name if name == "0" else nets.get(name, f"{prefix}.{name}")
+
+        if cell in MOS_MODELS:
+            found.append((prefix, net(pins[0]), net(pins[1]), net(pins[2])))
+        elif cell in subcircuits:
+            ports, body = subcircuits[cell]
+            if len(ports) != len(pins):
+                raise BenchError(f"{prefix}: {len(pins)} pins on {cell} of {len(ports)}")
+            inner = {port: net(pin) for port, pin in zip(ports, pins)}
+            for child in body:
+                if child[0].startswith("x"):
+                    expand(child, f"{prefix}.{child[0]}", inner)
+
+    for words in instances:
+        if words[0] == top:
+            expand(words, words[0], {})
+    if not found:
+        raise BenchError(f"no MOSFET found below {top}")
+    return found
+
+
+def device_voltages(nodes, mosfets):
+    """Largest |VDS| and gate-to-diffusion |VGS| over the run, with the devices that set them."""
+    def voltage(net):
+        if net == "0":
+            return 0.0
+        for name in (net, f"v({net})"):
+            if name in nodes:
+                return nodes[name]
+        raise BenchError(f"node {net} is not in the node dump")
+
+    vds = (0.0, "")
+    vgs = (0.0, "")
+    for name, drain, gate, source in mosfets:
+        vd, vg, vs = voltage(drain), voltage(gate), voltage(source)
+        drain_source = float(np.max(np.abs(vd - vs)))
+        gate_diffusion = float(max(np.max(np.abs(vg - vs)), np.max(np.abs(vg - vd))))
+        vds = max(vds, (drain_source, name))
+        vgs = max(vgs, (gate_diffusion, name))
+    return vds, vgs
+
+
+SIGNALS = ("time", "v(vdd)", "v(vddd)", "v(p1)", "v(p2)", "v(vinp)", "v(vinn)", "v(voutp)", "v(voutn)",
+           "v(refp)", "v(refn)", "v(d1)", "v(d0)", "v(xdut.p1e)", "v(xdut.p1d)", "v(xdut.p2e)",
+           "v(xdut.p2d)", "v(xdut.p1r)", "v(xdut.enp)", "v(xdut.enz)", "v(xdut.enn)", "v(xload.p1e)",
+           "i(vvdd)", "i(vvddd)", "i(vbsup)", "i(vrefp)", "i(vrefn)", "i(vvcmo)", "i(vvcmi)",
+           "i(vp1)", "i(vp2)", "i(vrange)")
+
+
+def figures(folder):
+    """Every figure of one stage run, in print order."""
+    print(f"stage_figures: reading {folder}", file=sys.stderr)
+    signals = read_table(os.path.join(folder, "stage_signals.txt"), SIGNALS)
+    vdd = float(np.median(signals["v(vdd)"]))
+    vddd = float(np.median(signals["v(vddd)"]))
+    out = {}
+    out.update(phase_figures(signals))
+    records = residues(signals, vddd)
+    for index, record in enumerate(records):
+        print(f"stage_figures: read {index} at {record['read'] * 1e9:8.2f} ns vin {record['vin']:+.4f} V "
+              f"D {record['code']:+d} vout {record['vout']:+.4f} V error {record['error'] * 1e3:+.3f} mV",
+              file=sys.stderr)
+    out["residue_err_mv"] = abs(worst([record["error"] for record in records])) * 1e3
+    out["codes_read"] = len(records)
+    out["held_code_errors"] = held_code_errors(signals, records, vddd)
+    out["tau_ns"] = settling_tau(signals, records, out["p2_width_ns"] * 1e-9) * 1e9
+    out["ref_overlap_ns"] = reference_overlap(signals)
+    out.update(power(signals, records, vdd, vddd))
+    nodes = read_table(os.path.join(folder, "stage_nodes.txt"))
+    mosfets = devices([os.path.join(folder, "run.sp"), os.path.join(folder, "cells.spice")], "xdut")
+    (vds, vds_device), (vgs, vgs_device) = device_voltages(nodes, mosfets)
+    print(f"stage_figures: {len(mosfets)} devices, largest VDS on {vds_device}, VGS on {vgs_device}",
+          file=sys.stderr)
+    out["vds_max_v"] = vds
+    out["vgs_max_v"] = vgs
+    return out
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        results = figures(folder)
+    except BenchError as error:
+        print(f"stage_figures: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
