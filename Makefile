@@ -33,7 +33,7 @@ typical: netlists
 	signoff sim signoff/oropipe.toml stage --corner tt
 
 test: netlists
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m unittest discover -s tests -v
 	$(MAKE) signoff
 
 signoff: netlists

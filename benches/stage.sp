@@ -5,6 +5,8 @@ Oropipe stage testbench
 .param tper={1u/fs_msps} tedge=150p tin={0.5*tper+1n} vcm=1.65
 .param rangev={fs_msps > 20 ? vdd : 0}
 .param ncycles=18 tstop={(ncycles+0.6)*tper} tsave={tper/250}
+.csparam tstop={tstop}
+.csparam tsave={tsave}
 
 * supplies and bias current
 vvdd vdd 0 {vdd}
@@ -81,14 +83,14 @@ set wr_vecnames
 option numdgt=9
 
 * run the staircase
-tran 20p $&tstop
+tran $&tsave $&tstop
 if length(time) < 1000
   echo "stage: transient stopped early"
   quit 1
 end
 
 * write the residue and phase signals
-wrdata stage_signals.txt v(p1) v(p2) v(vinp) v(vinn) v(voutp) v(voutn) v(refp) v(refn) v(d1) v(d0) v(xdut.p1e) v(xdut.p1d) v(xdut.p2e) v(xdut.p2d) v(xdut.p1r) v(xdut.enp) v(xdut.enz) v(xdut.enn) v(xload.p1e) i(vvdd) i(vvddd) i(vbsup) i(vrefp) i(vrefn) i(vvcmo) i(vvcmi) i(vp1) i(vp2) i(vrange)
+wrdata stage_signals.txt v(vdd) v(vddd) v(p1) v(p2) v(vinp) v(vinn) v(voutp) v(voutn) v(refp) v(refn) v(d1) v(d0) v(xdut.p1e) v(xdut.p1d) v(xdut.p2e) v(xdut.p2d) v(xdut.p1r) v(xdut.enp) v(xdut.enz) v(xdut.enn) v(xload.p1e) i(vvdd) i(vvddd) i(vbsup) i(vrefp) i(vrefn) i(vvcmo) i(vvcmi) i(vp1) i(vp2) i(vrange)
 
 * write every node on a coarse grid for the device voltages
 linearize

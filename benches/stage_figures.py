@@ -244,27 +244,30 @@ def devices(netlist_paths, top):
                 instances.append(words)
     found = []
 
-    def expand(words, prefix, nets):
+    def expand(words, scope, nets):
         cell = next(w for w in reversed(words) if "=" not in w)
         pins = words[1:words.index(cell)]
+        path = f"{scope}.{words[0]}" if scope else words[0]
 
         def net(name):
-            return name if name == "0" else nets.get(name, f"{prefix}.{name}")
+            if name == "0" or name in nets:
+                return nets.get(name, name)
+            return f"{scope}.{name}" if scope else name
 
         if cell in MOS_MODELS:
-            found.append((prefix, net(pins[0]), net(pins[1]), net(pins[2])))
+            found.append((path, net(pins[0]), net(pins[1]), net(pins[2])))
         elif cell in subcircuits:
             ports, body = subcircuits[cell]
             if len(ports) != len(pins):
-                raise BenchError(f"{prefix}: {len(pins)} pins on {cell} of {len(ports)}")
+                raise BenchError(f"{path}: {len(pins)} pins on {cell} of {len(ports)}")
             inner = {port: net(pin) for port, pin in zip(ports, pins)}
             for child in body:
                 if child[0].startswith("x"):
-                    expand(child, f"{prefix}.{child[0]}", inner)
+                    expand(child, path, inner)
 
     for words in instances:
         if words[0] == top:
-            expand(words, words[0], {})
+            expand(words, "", {})
     if not found:
         raise BenchError(f"no MOSFET found below {top}")
     return found
