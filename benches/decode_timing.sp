@@ -223,8 +223,8 @@ print dec_to_enable_ns dec_to_enable_hi_ns dec_to_enable_lo_ns
 
 * stage code at the end of each p2 and in the middle of the next p1
 echo "held code"
-let expect1 = vector(10)
-let expect0 = vector(10)
+let expect1 = 0*vector(10)
+let expect0 = 0*vector(10)
 let expect1[1] = 1
 let expect0[2] = 1
 let expect1[4] = 1
