@@ -1,42 +1,43 @@
-* Comparator pair with threshold ladder
+* Comparator thresholds and decision time
 
 * rate
-* signoff sets fs_msps only for rows that sweep it, and the threshold rows do not.
-* The deck therefore starts at 40 MS/s and repeats every search at 10 MS/s itself.
+* The threshold rows do not sweep fs_msps, so the deck runs 40 MS/s and then 10 MS/s itself.
 .param fs_msps=40
-
-* timing of the stage
 .param period={1u/fs_msps}
 .param tedge=150p
 .param tclr={0.48*period}
-.param tgap=0.3n
-.param tclk={tclr+tgap}
+.param tclk={tclr+0.3n}
+.param tdecide={tclk+tedge/2}
 
-* ramps, one decision a step, around +Vref/4 and then -Vref/4
-.param nramp=90
-.param vhi0=0.205
-.param vhi1=0.295
-.param vlo0=-0.205
-.param vlo1=-0.295
-.param thi0={tclk+2*period}
-.param thi1={thi0+nramp*period}
-.param tlo0={thi1+2*period}
-.param tlo1={tlo0+2*period}
-.param tlo2={tlo1+nramp*period}
-.param tstop={tlo2+period/2}
+* search
+* The first nwarm decisions run at the nominal thresholds, so the ladder taps reach their
+* steady kickback level before the search begins. Each search decision then moves its input
+* toward the trip point by a step that halves every cycle, and two more decisions check the
+* result at -1 mV and +1 mV.
+.param nwarm=4
+.param nsar=10
+.param ncheck={nwarm+nsar}
+.param step1=40m
+.param overdrive=1m
+.param twin={0.1*period}
+.param twin0={tdecide+0.2*period}
+.param tmid={twin0+nwarm*period+tedge+twin/2}
+.param tsar0={tdecide+(nwarm-0.5)*period}
+.param tsar1={tdecide+(ncheck-0.5)*period}
+.param tcheck={twin0+(ncheck-1)*period}
+.param tstop={tdecide+(ncheck+1.4)*period}
 .param cm=1.65
-.csparam tstop={tstop}
 .csparam period={period}
-.csparam tdecide={tclk+tedge/2}
-.csparam tramplo={tlo1}
-.csparam nramp={nramp}
+.csparam tstep={period/10}
+.csparam tdecide={tdecide}
+.csparam ncheck={ncheck}
+.csparam tstop={tstop}
 .csparam vsupply={vdd}
 
 * supply
 vvdd vdd 0 {vdd}
 
 * references with board decoupling
-* The 100 pF capacitors and 10 ohm are board parts, so plain elements are used.
 vrefp refp_src 0 2.15
 vrefn refn_src 0 1.15
 rrefp refp_src refp 10
@@ -44,204 +45,143 @@ rrefn refn_src refn 10
 crefp refp 0 100p
 crefn refn 0 100p
 
-* differential input through 50 ohm
-vinp inp_src 0 pwl(0 {cm+vhi0/2} {thi0} {cm+vhi0/2} {thi1} {cm+vhi1/2} {tlo0} {cm+vlo0/2}
-+ {tlo1} {cm+vlo0/2} {tlo2} {cm+vlo1/2} {tstop} {cm+vlo1/2})
-vinn inn_src 0 pwl(0 {cm-vhi0/2} {thi0} {cm-vhi0/2} {thi1} {cm-vhi1/2} {tlo0} {cm-vlo0/2}
-+ {tlo1} {cm-vlo0/2} {tlo2} {cm-vlo1/2} {tstop} {cm-vlo1/2})
-rinp inp_src inp 50
-rinn inn_src inn 50
-
 * clear and clock through 50 ohm
 vclr clr_src 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclr-tedge} {period})
 vclk clk_src 0 pulse(0 {vdd} {tclk} {tedge} {tedge} {period-tclk-tedge} {period})
 rclr clr_src clr 50
 rclk clk_src clk 50
 
+* search window and check steps
+* The window opens well after each decision and closes before the clear, so the input moves
+* only while q is settled and the next decision sees a still input.
+vwin win 0 pulse(0 1 {twin0} {tedge} {tedge} {twin} {period})
+vcheck check 0 pwl(0 0 {tcheck} 0 {tcheck+twin} {-overdrive} {tcheck+period} {-overdrive}
++ {tcheck+period+twin} {overdrive})
+
+* search accumulators
+* They stand for the search logic of a tester and reach the comparators only through 50 ohm.
+chi acchi 0 1p
+clo acclo 0 1p
+rhi acchi 0 1t
+rlo acclo 0 1t
+bhi 0 acchi i={1p*step1/(twin+tedge)}*exp(-0.693147*(time-{tmid})/{period})
++ *(1-2*v(qhi)/{vdd})*v(win)*(time>{tsar0} ? 1 : 0)*(time<{tsar1} ? 1 : 0)
+blo 0 acclo i={1p*step1/(twin+tedge)}*exp(-0.693147*(time-{tmid})/{period})
++ *(2*v(qlo)/{vdd}-1)*v(win)*(time>{tsar0} ? 1 : 0)*(time<{tsar1} ? 1 : 0)
+
+* differential inputs through 50 ohm
+* Each comparator gets its own input, so both searches run in the same cycles.
+bhip hip_src 0 v={cm}+(0.25+v(acchi)+v(check))/2
+bhin hin_src 0 v={cm}-(0.25+v(acchi)+v(check))/2
+blop lop_src 0 v={cm}+(-0.25+v(acclo)-v(check))/2
+blon lon_src 0 v={cm}-(-0.25+v(acclo)-v(check))/2
+rhip hip_src hip 50
+rhin hin_src hin 50
+rlop lop_src lop 50
+rlon lon_src lon 50
+
 * comparators and ladder as placed in the stage
 xladder refp refn th5 th3 0 ladder
-xhi inp inn th5 th3 clk clr qhi qhib vdd 0 comparator
-xlo inn inp th5 th3 clk clr qlo qlob vdd 0 comparator
+xhi hip hin th5 th3 clk clr qhi qhib vdd 0 comparator
+xlo lon lop th5 th3 clk clr qlo qlob vdd 0 comparator
 
 * estimated loads
-* The decode input and its wire are taken as 15 fF on each output, and the tap wires as 20 fF.
+* q drives the decode gates and their wire, qb only a short wire.
 cqhi qhi 0 15f
-cqhib qhib 0 15f
 cqlo qlo 0 15f
-cqlob qlob 0 15f
+cqhib qhib 0 5f
+cqlob qlob 0 5f
 cwth5 th5 0 20f
 cwth3 th3 0 20f
+cwhip hip 0 40f
+cwhin hin 0 40f
+cwlop lop 0 40f
+cwlon lon 0 40f
 
 .control
 set num_threads=1
-save v(qhi) v(qlo) v(clk) v(inp) v(inn) v(refp) v(refn) i(vvdd)
+save v(hip) v(hin) v(lop) v(lon) v(clk) v(qhi) v(qlo)
 
 foreach rate 40 10
   alterparam fs_msps=$rate
-  alterparam nramp=90
-  alterparam vhi0=0.205
-  alterparam vhi1=0.295
-  alterparam vlo0=-0.205
-  alterparam vlo1=-0.295
   reset
 
-  * run the coarse ramps of 1 mV a decision
-  echo "rate $rate MS/s: ramps of 1 mV over +-45 mV"
-  tran 0.2n $&tstop 0 1n
+  * run the search
+  echo "rate $rate MS/s: searching both trip points"
+  tran $&tstep $&tstop
   let half = vsupply/2
-  let vin = v(inp) - v(inn)
-  let vref = v(refp) - v(refn)
+  let vhi = v(hip) - v(hin)
+  let vlo = v(lop) - v(lon)
 
-  * find the first decision that sets each comparator
-  let t_sethi = -1
-  let t_setlo = -1
-  meas tran t_sethi when v(qhi)=$&half rise=1
-  meas tran t_setlo when v(qlo)=$&half rise=1
-  if t_sethi < 0 | t_setlo < tramplo
-    echo "error: a comparator did not set on its own ramp"
-    quit 1
-  end
-  let k_hi = floor((t_sethi - tdecide)/period)
-  let k_lo = floor((t_setlo - tdecide)/period)
-  if k_hi < 3 | k_hi > nramp + 1 | k_lo < floor((tramplo - tdecide)/period) + 2 | k_lo > 2*nramp + 5
-    echo "error: a trip point lies outside its ramp"
-    quit 1
-  end
+  * read both inputs just before the two check decisions
+  let t_under = tdecide + ncheck*period - 1n
+  let t_over = tdecide + (ncheck+1)*period - 1n
+  let vhi_under = -9
+  let vhi_over = -9
+  let vlo_under = -9
+  let vlo_over = -9
+  meas tran vhi_under find vhi at=$&t_under
+  meas tran vhi_over find vhi at=$&t_over
+  meas tran vlo_under find vlo at=$&t_under
+  meas tran vlo_over find vlo at=$&t_over
 
-  * read the input at the decision before each first set
-  let t_hi0 = tdecide + (k_hi - 1)*period
-  let t_lo0 = tdecide + (k_lo - 1)*period
-  let vin_hi0 = -9
-  let vin_lo0 = -9
-  meas tran vin_hi0 find vin at=$&t_hi0
-  meas tran vin_lo0 find vin at=$&t_lo0
-  if vin_hi0 < -8 | vin_lo0 < -8
-    echo "error: input not read at the coarse trip points"
+  * check that neither comparator set at -1 mV and both set at +1 mV
+  let t_from = tdecide + ncheck*period - period/4
+  let t_to = tdecide + (ncheck+1)*period - period/4
+  let qhi_under = 9
+  let qlo_under = 9
+  let qhi_over = -9
+  let qlo_over = -9
+  meas tran qhi_under max v(qhi) from=$&t_from to=$&t_to
+  meas tran qlo_under max v(qlo) from=$&t_from to=$&t_to
+  meas tran qhi_over max v(qhi) from=$&t_to to=$&tstop
+  meas tran qlo_over max v(qlo) from=$&t_to to=$&tstop
+  if qhi_under gt half | qlo_under gt half | qhi_over lt half | qlo_over lt half
+    echo "error: trip point not found within 1 mV (set at -1 mV: $&qhi_under $&qlo_under V, at +1 mV: $&qhi_over $&qlo_over V)"
     quit 1
   end
+  if vhi_under lt 0.1 | vhi_over lt 0.1 | vlo_under gt -0.1 | vlo_over gt -0.1
+    echo "error: inputs not read at the checks"
+    quit 1
+  end
+  let err_hi = 1000*((vhi_under + vhi_over)/2 - 0.25)
+  let err_lo = 1000*((vlo_under + vlo_over)/2 + 0.25)
+  echo "rate $rate MS/s: upper trip error $&err_hi mV, lower $&err_lo mV"
 
-  * average supply current of both comparators
-  let t_end = tdecide + (k_hi - 1)*period
-  let i_avg = 1
-  meas tran i_avg avg i(vvdd) from=$&tdecide to=$&t_end
-  if i_avg > 0
-    echo "error: supply current not read"
-    quit 1
-  end
-  let power_mw = -1000*vsupply*i_avg
-  set power_mw = "$&power_mw"
-  echo "coarse trip points found"
-
-  * rerun ramps of 0.1 mV a decision from just below each coarse trip point
-  let fine_hi0 = vin_hi0 - 0.00025
-  let fine_hi1 = fine_hi0 + 0.0024
-  let fine_lo0 = vin_lo0 + 0.00025
-  let fine_lo1 = fine_lo0 - 0.0024
-  alterparam nramp=24
-  alterparam vhi0=$&fine_hi0
-  alterparam vhi1=$&fine_hi1
-  alterparam vlo0=$&fine_lo0
-  alterparam vlo1=$&fine_lo1
-  reset
-  echo "rate $rate MS/s: ramps of 0.1 mV"
-  tran 0.1n $&tstop 0 0.5n
-  let half = vsupply/2
-  let vin = v(inp) - v(inn)
-  let vref = v(refp) - v(refn)
-
-  * take the trip point between the last clear and the first set decision
-  let t_sethi = -1
-  let t_setlo = -1
-  meas tran t_sethi when v(qhi)=$&half rise=1
-  meas tran t_setlo when v(qlo)=$&half rise=1
-  if t_sethi < 0 | t_setlo < tramplo
-    echo "error: a comparator did not set on its fine ramp"
-    quit 1
-  end
-  let k_hi = floor((t_sethi - tdecide)/period)
-  let k_lo = floor((t_setlo - tdecide)/period)
-  if k_hi < 3 | k_hi > nramp - 9 | k_lo < floor((tramplo - tdecide)/period) + 2 | k_lo > 2*nramp - 5
-    echo "error: a fine trip point lies outside its ramp"
-    quit 1
-  end
-  let t_hi0 = tdecide + (k_hi - 1)*period
-  let t_hi1 = tdecide + k_hi*period
-  let t_lo0 = tdecide + (k_lo - 1)*period
-  let t_lo1 = tdecide + k_lo*period
-  let vin_hi0 = -9
-  let vin_hi1 = -9
-  let vin_lo0 = -9
-  let vin_lo1 = -9
-  let vref_hi = -9
-  let vref_lo = -9
-  meas tran vin_hi0 find vin at=$&t_hi0
-  meas tran vin_hi1 find vin at=$&t_hi1
-  meas tran vin_lo0 find vin at=$&t_lo0
-  meas tran vin_lo1 find vin at=$&t_lo1
-  meas tran vref_hi find vref at=$&t_hi1
-  meas tran vref_lo find vref at=$&t_lo1
-  if vin_hi0 < -8 | vin_hi1 < -8 | vin_lo0 < -8 | vin_lo1 < -8 | vref_hi < -8 | vref_lo < -8
-    echo "error: input or reference not read at the fine trip points"
-    quit 1
-  end
-  let trip_hi = (vin_hi0 + vin_hi1)/2
-  let trip_lo = (vin_lo0 + vin_lo1)/2
-  let err_hi = 1000*(trip_hi - vref_hi/4)
-  let err_lo = 1000*(trip_lo + vref_lo/4)
-  set err_hi_$rate = "$&err_hi"
-  set err_lo_$rate = "$&err_lo"
-
-  * time the ninth set decision, which lies 0.9 to 1.0 mV beyond the trip point
-  let t_odhi = tdecide + (k_hi + 9)*period
-  let t_odlo = tdecide + (k_lo + 9)*period
-  let vin_odhi = -9
-  let vin_odlo = -9
-  let t_clkhi = -1
-  let t_clklo = -1
+  * time the decision at +1 mV from the clock edge
+  let t_clk = -1
   let t_qhi = -1
   let t_qlo = -1
-  meas tran vin_odhi find vin at=$&t_odhi
-  meas tran vin_odlo find vin at=$&t_odlo
-  let t_from = t_odhi - period/4
-  meas tran t_clkhi when v(clk)=$&half rise=1 from=$&t_from
-  let t_from = t_odlo - period/4
-  meas tran t_clklo when v(clk)=$&half rise=1 from=$&t_from
-  meas tran t_qhi when v(qhi)=$&half rise=1 from=$&t_clkhi
-  meas tran t_qlo when v(qlo)=$&half rise=1 from=$&t_clklo
-  if vin_odhi < -8 | vin_odlo < -8 | t_clkhi < 0 | t_clklo < 0 | t_qhi < t_clkhi | t_qlo < t_clklo
-    echo "error: a decision near 1 mV overdrive was not timed"
+  meas tran t_clk when v(clk)=$&half rise=1 from=$&t_to
+  meas tran t_qhi when v(qhi)=$&half rise=1 from=$&t_clk
+  meas tran t_qlo when v(qlo)=$&half rise=1 from=$&t_clk
+  if t_clk lt 0 | t_qhi lt t_clk | t_qlo lt t_clk
+    echo "error: decision at 1 mV overdrive not timed"
     quit 1
   end
-  let od_hi = 1000*(vin_odhi - trip_hi)
-  let od_lo = 1000*(trip_lo - vin_odlo)
-  let decide_hi = 1e9*(t_qhi - t_clkhi)
-  let decide_lo = 1e9*(t_qlo - t_clklo)
-  set od_hi_$rate = "$&od_hi"
-  set od_lo_$rate = "$&od_lo"
+  let decide_hi = 1e9*(t_qhi - t_clk)
+  let decide_lo = 1e9*(t_qlo - t_clk)
+  echo "rate $rate MS/s: decision at 1 mV $&decide_hi ns upper, $&decide_lo ns lower"
+
+  set err_hi_$rate = "$&err_hi"
+  set err_lo_$rate = "$&err_lo"
   set decide_hi_$rate = "$&decide_hi"
   set decide_lo_$rate = "$&decide_lo"
-  set power_$rate = "$power_mw"
-  echo "rate $rate MS/s done"
 end
 
-* report both rates and take the larger error of the two as the figure
+* report both rates and take the larger error of the two
 let thr_hi_err_40_mv = $err_hi_40
 let thr_hi_err_10_mv = $err_hi_10
 let thr_lo_err_40_mv = $err_lo_40
 let thr_lo_err_10_mv = $err_lo_10
-let thr_hi_err_mv = abs(thr_hi_err_40_mv) > abs(thr_hi_err_10_mv) ? thr_hi_err_40_mv : thr_hi_err_10_mv
-let thr_lo_err_mv = abs(thr_lo_err_40_mv) > abs(thr_lo_err_10_mv) ? thr_lo_err_40_mv : thr_lo_err_10_mv
-let overdrive_hi_mv = $od_hi_40
-let overdrive_lo_mv = $od_lo_40
-let t_decide_hi_ns = $decide_hi_40
-let t_decide_lo_ns = $decide_lo_40
-let t_decide_ns = t_decide_hi_ns > t_decide_lo_ns ? t_decide_hi_ns : t_decide_lo_ns
-let t_decide_10_ns = $decide_hi_10 > $decide_lo_10 ? $decide_hi_10 : $decide_lo_10
-let comp_power_40_mw = $power_40
-let comp_power_10_mw = $power_10
+let thr_hi_err_mv = abs(thr_hi_err_40_mv) gt abs(thr_hi_err_10_mv) ? thr_hi_err_40_mv : thr_hi_err_10_mv
+let thr_lo_err_mv = abs(thr_lo_err_40_mv) gt abs(thr_lo_err_10_mv) ? thr_lo_err_40_mv : thr_lo_err_10_mv
+let decision_hi_ns = $decide_hi_40
+let decision_lo_ns = $decide_lo_40
+let decision_ns = decision_hi_ns gt decision_lo_ns ? decision_hi_ns : decision_lo_ns
+let decision_10_ns = $decide_hi_10 gt $decide_lo_10 ? $decide_hi_10 : $decide_lo_10
 print thr_hi_err_mv thr_lo_err_mv thr_hi_err_40_mv thr_hi_err_10_mv thr_lo_err_40_mv thr_lo_err_10_mv
-print t_decide_ns t_decide_hi_ns t_decide_lo_ns t_decide_10_ns overdrive_hi_mv overdrive_lo_mv
-print comp_power_40_mw comp_power_10_mw
+print decision_ns decision_hi_ns decision_lo_ns decision_10_ns
 .endc
 
 .end

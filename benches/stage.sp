@@ -2,6 +2,10 @@ Oropipe stage testbench
 .include spice/oropipe.spice
 .include benches/next_stage.sp
 
+* Give every node a 1 Tohm path to ground, so that the operating point converges while every
+* switch is open. A summing node leaks 1.4 pA through it, far less than through its junctions.
+.option rshunt=1e12
+
 .param tper={1u/fs_msps} tedge=150p tin={0.5*tper+1n} vcm=1.65
 .param rangev={fs_msps > 20 ? vdd : 0}
 .param ncycles=18 tstop={(ncycles+0.6)*tper} tsave={tper/250}
@@ -78,6 +82,7 @@ xload voutp voutn refpl refnl vcmo vcmi p1 p2 vddl vdddl 0 next_stage
 
 .control
 set num_threads=1
+save nointernals
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
