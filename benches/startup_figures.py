@@ -9,13 +9,14 @@ from stage_figures import BenchError, at, crossings, decision, read_table
 
 LIMIT = 2.0 / 512
 RUN_MIN = 4
+VDD_ON = 1.0
+PATHS = (("v(xdut.enp)", "v(xdut.enpb)"), ("v(xdut.enz)", "v(xdut.enzb)"), ("v(xdut.enn)", "v(xdut.ennb)"))
 SIGNALS = ("time", "v(vdd)", "v(vddd)", "v(range)", "v(vinp)", "v(vinn)", "v(voutp)", "v(voutn)",
-           "v(refp)", "v(refn)", "v(d1)", "v(d0)", "v(xdut.p1e)", "v(xdut.enp)", "v(xdut.enz)",
-           "v(xdut.enn)", "v(xload.p1e)")
+           "v(refp)", "v(refn)", "v(d1)", "v(d0)", "v(xdut.p1e)", "v(xload.p1e)") + sum(PATHS, ())
 
 
 def events(signals):
-    """End of the supply ramp and every range edge, in time order."""
+    """End of the supply ramp and every range edge after it, in time order."""
     time, vdd = signals["time"], signals["v(vdd)"]
     final = vdd[-1]
     ramp_end = time[np.nonzero(vdd >= 0.999 * final)[0][0]]
@@ -47,8 +48,11 @@ def reads(signals):
             code = decision(at(time, signals["v(d1)"], read), at(time, signals["v(d0)"], read), vddd)
             error = vout - (2 * vin - code * vref)
         except BenchError:
-            error = np.inf
+            code, error = None, np.inf
         out.append((float(read), float(error)))
+        shown = "invalid" if code is None else f"{code:+d}"
+        print(f"startup_figures: read at {read * 1e9:8.2f} ns vin {vin:+.4f} V D {shown} "
+              f"vout {vout:+.4f} V error {error * 1e3:+.3f} mV", file=sys.stderr)
     return out
 
 
@@ -65,19 +69,37 @@ def settle_count(records, start, stop):
 
 
 def overlap(signals):
-    """Time in ns with two reference enables above half of the supply as it stands."""
-    time, half = signals["time"], signals["v(vdd)"] / 2
-    high = sum((signals[name] > half).astype(int) for name in ("v(xdut.enp)", "v(xdut.enz)", "v(xdut.enn)"))
-    both = (high[:-1] > 1) | (high[1:] > 1)
-    return float(np.sum(np.diff(time)[both]) * 1e9)
+    """Longest time in ns with two reference paths conducting, and the time it starts."""
+    time, vdd = signals["time"], signals["v(vdd)"]
+    half = vdd / 2
+
+    # A path conducts while its nmos enable is above half supply or its pmos enable below it.
+    # Below VDD_ON no switch can conduct, as the hv thresholds are near 0.8 V, and the enables
+    # are still undefined, so that part of the ramp is skipped.
+    on = sum(((signals[high] > half) | (signals[low] < half)).astype(int) for high, low in PATHS)
+    on = np.where(vdd > VDD_ON, on, 0)
+    both = (on[:-1] > 1) | (on[1:] > 1)
+
+    # longest run of steps
+    longest, start, run, run_start = 0.0, None, 0.0, None
+    for index, step in enumerate(np.diff(time)):
+        if both[index]:
+            if run == 0.0:
+                run_start = time[index]
+            run += step
+            if run > longest:
+                longest, start = run, run_start
+        else:
+            run = 0.0
+    return float(longest * 1e9), start
 
 
 def figures(folder):
     print(f"startup_figures: reading {folder}", file=sys.stderr)
     signals = read_table(os.path.join(folder, "startup_signals.txt"), SIGNALS)
     marks = events(signals)
-    if len(marks) != 3:
-        raise BenchError(f"expected the ramp and two range edges, found {len(marks)} events")
+    if len(marks) < 2:
+        raise BenchError("no range edge after the supply ramp")
     records = reads(signals)
     out = {}
     stops = [mark[1] for mark in marks[1:]] + [signals["time"][-1]]
@@ -86,8 +108,11 @@ def figures(folder):
         print(f"startup_figures: {name} at {start * 1e9:.1f} ns settles on read {count}", file=sys.stderr)
         out[f"cycles_{name}"] = count
     out["cycles"] = max(out.values())
-    out["ref_overlap_ns"] = overlap(signals)
-    out["two_refs_on"] = int(out["ref_overlap_ns"] > 0)
+    longest, start = overlap(signals)
+    if start is not None:
+        print(f"startup_figures: longest reference overlap starts at {start * 1e9:.2f} ns", file=sys.stderr)
+    out["ref_overlap_ns"] = longest
+    out["two_refs_on"] = int(longest > 0)
     return out
 
 

@@ -1,0 +1,96 @@
+# Design notes
+
+Each note is a failure met while the first transistor-level stage was brought up, with its cause
+and fix. Figures are from the schematic (no layout is extracted yet) and name the run that gave them.
+
+## Stage
+
+**Operating point of the whole stage gave NaN.** The first `signoff sim` of the stage bench at tt
+stopped in the transient operating point with every node at NaN. At t = 0 both phase inputs are
+low, so every switch is open and the summing nodes and capacitor plates have no DC path. The fix is
+`.option rshunt=1e12` in the stage bench, which gives each node 1 Tohm to ground. A summing node
+leaks about 1.4 pA through it, which is less than its junction leakage.
+
+**Node dump of 310 MB a run.** The device-voltage check wrote every node, and the PSP model adds
+seven internal nodes to each MOSFET, so the stage bench wrote 3914 columns and took over 5 CPU
+minutes. `save nointernals` cut the file to 28 MB, and the stage bench at tt (40 MS/s) now takes
+4.3 CPU minutes.
+
+**Device flattening named internal nets after the top.** `stage_figures.py` first resolved each
+subcircuit net in the scope of the top level, so VDS and VGS were read between the wrong nodes. A
+unit test with a two-level netlist caught it. Nets are now named by their subcircuit scope
+(`xdut.xota.net`) and only the top pins keep their own names.
+
+**Internal decode nodes above the rail.** The stage bench at tt printed vds_max_v = 3.88 V and
+vgs_max_v = 3.78 V on a 3.3 V supply. The first reset delay used long-channel inverters (L = 1.4 um),
+whose gate-drain charge pushed their outputs 0.5 V past the rails on each p1e edge, and a clocked
+keeper in the code latch left a floating node that p2e pushed to 3.86 V. The delay chain now uses
+short switches with long starving devices whose gates sit on the rails, and the keeper is an
+inverter behind a transmission gate. In the decode testbench at tt the largest overshoot fell to
+0.4 V (keeper inverter output, 3.71 V). What remains is edge overshoot, and it is still open under
+the device-voltage review item.
+
+## OTA and bias
+
+**Copy currents 26 % high.** The bias block's nmos copies sat at about 2.3 V on their drains against
+the diode's 0.78 V, and DIBL gave 26 % too much pmos load current (21 % in the cascode branch). Each
+copy now has a cascode whose gate is vcmi (1.40 V).
+
+**Loop too slow with the real switches.** With the flip transmission gates inside the loop, the
+closed-loop time constant at ss_hot was 1.44 ns against the 1.34 ns budget. Switch resistance,
+junctions and about 0.15 pF of OTA output capacitance caused it. The input pair was widened from
+64 um to 88 um, the pmos cascodes narrowed from 120 um to 80 um and the sense capacitors cut from
+79 fF to 51 fF. The OTA loop testbench at ss_hot now gives 1.32 ns.
+
+**Feedback factor read at the wrong frequency.** The OTA loop testbench first read beta at 1 MHz and
+gave 0.40 at 40 MS/s but 0.44 at 10 MS/s. At low frequency the summing-node signal is tiny and the
+OTA's own output-to-input coupling dominates. Beta is now read at the loop crossover.
+
+**Noise deck would not run.** The sampler instances had the wrong number of phase pins, and in the
+amplify phase the CMFB node floated. The bench-only 1 Gohm resistors also added their own kT/C
+through Cf (about 28 uV input-referred). The instances were corrected, the CMFB node got the same DC
+path as in the OTA loop testbench, and the resistors are `noisy=0`.
+
+## Comparator and ladder
+
+**Kickback moved the threshold by 18.6 mV.** With 0.45 um input devices, the charge kicked back on
+the rise of the clock disturbed the 50 ohm input sources, and the upper trip point sat 18.6 mV off
+at 40 MS/s (7.5 mV at 10 MS/s). The input devices are now 5 um by 0.9 um, which gives 6.6 mV and
+0.08 mV.
+
+**Mismatch about three times the plan's figure.** With 30 samples at tt the upper threshold's
+mean plus 3 sigma is 64.0 mV against 60 mV. The kit adds a 3 nm sigma to every device's length
+whatever its area, and at short lengths this dominates. A 3 nm change on one latch nmos moves the
+trip point by 6.0 mV, and on a 0.45 um input device by 7.8 mV. The row stays open until the latch
+and input devices are resized, which will also cost decision time.
+
+**Decision time at ss_hot.** The longer input devices slowed the decision at 1 mV overdrive to
+0.658 ns at ss_hot, above the 0.6 ns design target. It is still open.
+
+**First comparator testbench never set the lower comparator.** Its first decisions came before the
+ladder taps had settled, and its coarse and fine ramps used different time steps. The testbench
+is now a clocked binary search with four settling decisions first.
+
+## Decode
+
+**Phase buffers slow in the first cut.** The first decode used 1 um nmos NOR gates and a four-high
+pmos stack for the vcmo enable. The phase edges then ate most of the 0.5 ns gap. The gates were
+resized and the vcmo enable became a NAND with a four-high nmos stack.
+
+**Reset delay of 3.2 ns.** The first delay chain of four inverters with L = 2 um put the output reset
+3.2 ns after p2d fell, against the 1.0 ns minimum and about 1.5 ns intended. The starved chain now
+gives 1.93 ns at tt in the decode testbench.
+
+**Late decisions reach the reference switches in 1.05 ns.** A decision that arrives after p2d has
+risen has to open the vcmo switch fully before refp or refn may close, through six gates. In the
+decode testbench at tt this takes 1.05 ns against the 0.4 ns design target. Normal decisions,
+including 1 mV overdrive at tt, arrive before p2d rises and take the short path from p2d (0.39 ns).
+It is still open.
+
+**Decode testbench counted nine wrong codes that were right.** ngspice's `vector(10)` holds 0 to 9,
+not zeros, so the expected codes were wrong. The testbench now starts from `0*vector(10)`.
+
+## Sampler
+
+**Input switch resistance.** The 16 um / 32 um input transmission gates give about 380 ohm at
+ss_hot and 3.0 V against the 300 ohm target. The stage still settles at tt. It is still open.
