@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Stage figures from the stage testbench's waveforms."""
+import argparse
 import os
 import sys
 
@@ -301,14 +302,15 @@ SIGNALS = ("time", "v(vdd)", "v(vddd)", "v(p1)", "v(p2)", "v(vinp)", "v(vinn)", 
            "i(vp1)", "i(vp2)", "i(vrange)")
 
 
-def figures(folder):
-    """Every figure of one stage run, in print order."""
+def figures(folder, residue_only=False):
+    """Every figure of one stage run in print order, or the residue figures alone."""
     print(f"stage_figures: reading {folder}", file=sys.stderr)
     signals = read_table(os.path.join(folder, "stage_signals.txt"), SIGNALS)
     vdd = float(np.median(signals["v(vdd)"]))
     vddd = float(np.median(signals["v(vddd)"]))
     out = {}
-    out.update(phase_figures(signals))
+    if not residue_only:
+        out.update(phase_figures(signals))
     records = residues(signals, vddd)
     for index, record in enumerate(records):
         print(f"stage_figures: read {index} at {record['read'] * 1e9:8.2f} ns vin {record['vin']:+.4f} V "
@@ -317,6 +319,8 @@ def figures(folder):
     out["residue_err_mv"] = abs(worst([record["error"] for record in records])) * 1e3
     out["codes_read"] = len(records)
     out["held_code_errors"] = held_code_errors(signals, records, vddd)
+    if residue_only:
+        return out
     out["tau_ns"] = settling_tau(signals, records, out["p2_width_ns"] * 1e-9) * 1e9
     out["ref_overlap_ns"] = reference_overlap(signals)
     out.update(power(signals, records, vdd, vddd))
@@ -330,10 +334,14 @@ def figures(folder):
     return out
 
 
-def main():
+def main(arguments=()):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--residue-only", action="store_true",
+                        help="print the residue figures alone, for runs without a node dump")
+    options = parser.parse_args(arguments)
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        results = figures(folder)
+        results = figures(folder, options.residue_only)
     except BenchError as error:
         print(f"stage_figures: {error}", file=sys.stderr)
         return 1
@@ -343,4 +351,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

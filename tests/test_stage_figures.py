@@ -171,6 +171,31 @@ class FigureTest(unittest.TestCase):
         self.assertAlmostEqual(figures["vgs_max_v"], VDD, delta=1e-6)
 
 
+class ResidueOnlyTest(unittest.TestCase):
+    def test_residue_figures_alone_without_node_dump(self):
+        print("stage_figures: residue figures alone", file=sys.stderr)
+        errors = [0, 0, -2.5e-3, 0, 0, 0, 0, 0, 0]
+        with tempfile.TemporaryDirectory() as folder:
+            Bench(CODES, errors).write(folder)
+            os.remove(os.path.join(folder, "stage_nodes.txt"))
+            with redirect_stderr(io.StringIO()):
+                figures = stage_figures.figures(folder, residue_only=True)
+            os.environ["SIGNOFF_DIR"] = folder
+            printed = io.StringIO()
+            with redirect_stderr(io.StringIO()), redirect_stdout(printed):
+                self.assertEqual(stage_figures.main(["--residue-only"]), 0)
+        self.assertEqual(sorted(figures), ["codes_read", "held_code_errors", "residue_err_mv"])
+        self.assertAlmostEqual(figures["residue_err_mv"], 2.5, delta=0.01)
+        self.assertIn("residue_err_mv = 2.5", printed.getvalue())
+
+    def test_full_run_still_needs_node_dump(self):
+        with tempfile.TemporaryDirectory() as folder:
+            Bench(CODES).write(folder)
+            os.remove(os.path.join(folder, "stage_nodes.txt"))
+            with self.assertRaises(stage_figures.BenchError), redirect_stderr(io.StringIO()):
+                stage_figures.figures(folder)
+
+
 class InputTest(unittest.TestCase):
     def test_missing_file_fails(self):
         with tempfile.TemporaryDirectory() as folder:
