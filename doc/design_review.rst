@@ -45,7 +45,7 @@ review of the plan added R1 and R2. The last column gives what the covering run 
      - medium
      - Outputs reset to vcmo and the CMFB node to vcmfb_ref in p1, from a replica.
      - startup, every corner
-     - see signoff/pending
+     - 7 cycles after the ramp at 40 MS/s, 6 at 10 MS/s, 2 after RANGE 1 to 0, 1 after 0 to 1
    * - L2
      - An unresolved or powered-up comparator pair could hold the old code or close two
        references at once.
@@ -53,7 +53,7 @@ review of the plan added R1 and R2. The last column gives what the covering run 
      - Latches cleared to the D = 0 state while p1e is high, every other state decodes to 0,
        one-hot break-before-make enables.
      - stage (codes within 1 mV of both thresholds), startup, decode testbench
-     - no reference overlap (0 ns), held code errors 0
+     - no reference overlap (0 ns) in all three, held code errors 0
    * - L3
      - The comparator is slowest at ss_hot, where decision and decode took 1.25 to 1.3 ns.
      - medium
@@ -88,13 +88,13 @@ review of the plan added R1 and R2. The last column gives what the covering run 
      - medium
      - 1.0 pF load budget at ss_hot, gm1 of 1.8 mS or more, residue judged at the stage's pins.
      - stage at ss_hot, both ranges
-     - time constant 1.09 ns (1.41 ns at ss_hot), residue error 1.33 mV (1.72 mV at ss_hot)
+     - time constant 1.09 ns (1.59 ns at ss_hot), residue error 1.33 mV (1.72 mV at ss_hot)
    * - B3
      - About 30 whole-stage transients did not fit a 30-minute CI.
      - medium
      - Each whole-stage bench under 5 CPU minutes at tt, with a 16-code staircase.
      - CPU time in the README
-     - stage 4.6 min a run
+     - stage 3.9 min, startup 4.8 min at 40 MS/s
    * - B4
      - Bias at 10 MS/s and the switch-driver buffers were not counted in power.
      - low
@@ -109,7 +109,7 @@ review of the plan added R1 and R2. The last column gives what the covering run 
      - Offset storage in p1 (auto-zero) is not built. A short stage bench with 30 mismatch samples
        measures the residue error that offset and capacitor mismatch give.
      - offset, 30 samples at tt
-     - see signoff/pending (open)
+     - 19 of 30 samples above 3.906 mV, worst 29.3 mV (open)
    * - R2
      - d1 d0 fell back to 01 in p1, when the comparators are cleared, while the interface promises
        them held until the next p2.

@@ -11,6 +11,18 @@ low, so every switch is open and the summing nodes and capacitor plates have no 
 `.option rshunt=1e12` in the stage bench, which gives each node 1 Tohm to ground. A summing node
 leaks about 1.4 pA through it, which is less than its junction leakage.
 
+**Operating point failed again at ff_hot and ss_hot.** With a 1 Tohm shunt the operating point
+still failed at ff_hot, and at ss_hot once p1 started high. With both phases low at t = 0 the
+comparators evaluate from an unknown latch state. The stage bench now starts with p1 high, so the
+comparators are cleared, and the shunt is 10 Gohm. The estimated leakage from a summing node is
+0.14 nA, about 3 uV of residue in a phase. Across these two changes the nominal errors of the
+offset bench moved by up to 0.1 mV, and which of them caused it was not isolated.
+
+**Wrong decisions at ss_hot from the staircase timing.** The stage bench at ss_hot read 11.5 mV,
+with D = -1 for Vin = +0.25 V. The staircase stepped at the rise of p2, 0.5 ns after p1 fell, and at
+ss_hot the comparators had not decided yet, so they judged the next code while the capacitors held
+the old one. The input now steps in the middle of p2, and ss_hot reads 1.72 mV.
+
 **Node dump of 310 MB a run.** The device-voltage check wrote every node, and the PSP model adds
 seven internal nodes to each MOSFET, so the stage bench wrote 3914 columns and took over 5 CPU
 minutes. `save nointernals` cut the file to 28 MB, and the stage bench at tt (40 MS/s) now takes
@@ -50,6 +62,22 @@ OTA's own output-to-input coupling dominates. Beta is now read at the loop cross
 amplify phase the CMFB node floated. The bench-only 1 Gohm resistors also added their own kT/C
 through Cf (about 28 uV input-referred). The instances were corrected, the CMFB node got the same DC
 path as in the OTA loop testbench, and the resistors are `noisy=0`.
+
+**OTA offset is not stored.** The offset bench reads the residue at Vin = 0 and +-0.3 V with 30
+mismatch samples at tt. 19 of 30 samples exceed 3.906 mV, the sigma is 6.6 mV and the worst is
+29.3 mV. A fit of each sample's three reads gives an offset term of 10.1 mV sigma and a Cs/Cf term
+of 604 ppm sigma (0.45 mV at the 0.75 V lever). In p1 the top plates sit at vcmi, so the OTA offset
+reaches the residue as Vos/beta, and the kit's 3 nm length sigma on the 0.45 um input pair is its
+largest part. Offset storage in p1, or a longer input pair, is needed. It is still open.
+
+**Start-up limited by the cascode bias line.** In the start-up bench at tt, vbnc climbs at about
+4 mV/ns after the supply ramp (about 2.5 pF charged by 10 uA), and the residue settles 7 cycles
+after the ramp at 40 MS/s. After RANGE 1 to 0 the first read at 10 MS/s was 4.70 mV, likely because
+vbp settles slowly at a quarter of the current. Both still meet the 32-cycle row at tt.
+
+**Start-up bench read a moving input.** With a continuous sine at the input the settled errors were
+5 to 6 mV and followed the input slope, because the stage samples about 0.37 ns after the pin. The
+input now steps once every 100 ns along the same sine, while both clocks are in p2.
 
 ## Comparator and ladder
 
