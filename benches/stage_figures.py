@@ -334,20 +334,25 @@ def figures(folder, residue_only=False):
     return out
 
 
+def report(tool, compute):
+    """Print the figures of the run folder as name = value, or the reason they are missing."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        results = compute(folder)
+    except BenchError as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(arguments=()):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--residue-only", action="store_true",
                         help="print the residue figures alone, for runs without a node dump")
     options = parser.parse_args(arguments)
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        results = figures(folder, options.residue_only)
-    except BenchError as error:
-        print(f"stage_figures: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("stage_figures", lambda folder: figures(folder, options.residue_only))
 
 
 if __name__ == "__main__":

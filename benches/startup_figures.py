@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from stage_figures import BenchError, at, crossings, decision, read_table
+from stage_figures import BenchError, at, crossings, decision, read_table, report
 
 LIMIT = 2.0 / 512
 RUN_MIN = 4
@@ -117,15 +117,7 @@ def figures(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        results = figures(folder)
-    except BenchError as error:
-        print(f"startup_figures: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("startup_figures", figures)
 
 
 if __name__ == "__main__":
