@@ -24,7 +24,7 @@ review of the plan added R1 and R2. The last column gives what the covering run 
        output reset closes at least 1.0 ns after p2d falls. The stage is loaded by a half-size
        next stage with its own phase buffers and read at that load's p1e.
      - stage, every corner
-     - p2d falls 0.38 ns after the load's p1e, reset 1.79 ns after p2d, residue error 1.33 mV
+     - p2d falls 0.38 ns after the load's p1e, reset 1.79 ns after p2d, residue error 1.34 mV
    * - O2
      - At vcmi = 1.25 V the tail node sat 0.14 to 0.22 V high at ss_cold, against about 0.25 V
        needed.
@@ -52,14 +52,15 @@ review of the plan added R1 and R2. The last column gives what the covering run 
      - medium
      - Latches cleared to the D = 0 state while p1e is high, every other state decodes to 0,
        one-hot break-before-make enables.
-     - stage (codes within 1 mV of both thresholds), startup, decode testbench
+     - stage (codes within 1 mV of both thresholds), startup (row one_reference), decode
+       testbench
      - no reference overlap (0 ns) in all three, held code errors 0
    * - L3
      - The comparator is slowest at ss_hot, where decision and decode took 1.25 to 1.3 ns.
      - medium
      - Size at ss_hot, decision and decode within 1.0 ns at every corner.
      - comparator (decision at 1 mV), decode testbench
-     - decision 0.47 ns (0.66 ns at ss_hot, above the 0.6 ns target), late decision to enable
+     - decision 0.48 ns (0.670 ns at ss_hot, above the 0.6 ns target), late decision to enable
        1.05 ns (open)
    * - L4
      - ff_hot runs 3.6 V across devices rated 3.3 V.
@@ -81,20 +82,20 @@ review of the plan added R1 and R2. The last column gives what the covering run 
      - medium
      - Design for a true 3 sigma of 30 mV and a systematic of 10 mV or less.
      - comparator, 30 samples, every corner
-     - upper 64.0 mV (missed), lower -55.2 mV. The kit's length mismatch was left out of the
-       plan's figure (open).
+     - upper 59.1 mV (65.6 mV at ff_hot, missed), lower -51.7 mV. The kit's length mismatch was
+       left out of the plan's figure (open).
    * - B2
      - The residue budget closed at 3.90 of 3.906 mV at ss_hot with the full load.
      - medium
      - 1.0 pF load budget at ss_hot, gm1 of 1.8 mS or more, residue judged at the stage's pins.
      - stage at ss_hot, both ranges
-     - time constant 1.09 ns (1.59 ns at ss_hot), residue error 1.33 mV (1.72 mV at ss_hot)
+     - time constant 1.09 ns (1.59 ns at ss_hot), residue error 1.34 mV (1.72 mV at ss_hot)
    * - B3
      - About 30 whole-stage transients did not fit a 30-minute CI.
      - medium
      - Each whole-stage bench under 5 CPU minutes at tt, with a 16-code staircase.
      - CPU time in the README
-     - stage 3.9 min, startup 4.8 min at 40 MS/s
+     - stage 3.5 and 4.3 min, startup 4.8 and 4.5 min (40 and 10 MS/s)
    * - B4
      - Bias at 10 MS/s and the switch-driver buffers were not counted in power.
      - low
@@ -116,5 +117,5 @@ review of the plan added R1 and R2. The last column gives what the covering run 
      - medium
      - A latch in the decode follows the code while p2e is high and closes before p1e clears the
        comparators. The correction logic captures d1 d0 on the rise of p1.
-     - stage (held code errors, read in the middle of p1), decode testbench
+     - stage (row held_code, read in the middle of p1), decode testbench
      - held code errors 0 in both

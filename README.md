@@ -49,30 +49,31 @@ sampled kT/C.
 
 | row | limit | 40 MS/s | 10 MS/s | bench |
 |---|---|---|---|---|
-| residue error | <= 3.906 mV | 1.33 mV | 1.22 mV | stage |
+| residue error | <= 3.906 mV | 1.34 mV | 1.22 mV | stage |
 | power | <= 3.2 mW, <= 1 mW | 2.67 mW | 0.80 mW | stage |
 | OTA DC gain | >= 60 dB | 71.8 dB | 74.8 dB | ota_ac |
 | phase margin, differential | >= 60 deg | 71.4 deg | 75.1 deg | ota_ac |
 | phase margin, CMFB | >= 60 deg | 88.5 deg | 87.7 deg | ota_ac |
 | input noise, 85 C (estimate) | <= 250 uV | 150.7 uV | 142.0 uV | noise |
 | start-up, cycles to settle | <= 32 | 7 | 6 | startup |
-| upper threshold error, mean + 3 sigma | within +-60 mV | 64.0 mV (missed) | | comparator, 30 samples |
-| lower threshold error, mean - 3 sigma | within +-60 mV | -55.2 mV | | comparator, 30 samples |
+| upper threshold error, mean + 3 sigma | within +-60 mV | 59.1 mV | worse of the two rates | comparator, 30 samples |
+| lower threshold error, mean - 3 sigma | within +-60 mV | -51.7 mV | worse of the two rates | comparator, 30 samples |
 
 The stage bench also prints a closed-loop time constant of 1.09 ns at 40 MS/s, 12.0 ns phases with
 0.50 ns gaps, and the decode's edge order. With 30 mismatch samples at tt, the offset bench reads
 a residue error above 3.906 mV in 19 samples (worst 29.3 mV), because the OTA offset is not
-stored in the sampling phase. The residue error, start-up, gain, phase margin and noise rows are
-also met at ss_cold, ss_hot and ff_hot, each run once with `--corner`. Every row or part not met
+stored in the sampling phase. The upper threshold misses the row at ff_hot (65.6 mV). The
+residue error, start-up, gain, phase margin, noise and lower threshold rows are also met at
+ss_cold, ss_hot and ff_hot, each run once with `--corner`. Every row or part not met
 yet is listed in signoff/pending, with its best figure.
 
 ## Testbenches
 
 | bench | what it runs | CPU time at tt |
 |---|---|---|
-| stage | whole stage, 18 cycles of a 16-code staircase, next-stage load | 3.9 min at 40 MS/s |
+| stage | whole stage, 18 cycles of a 16-code staircase, next-stage load | 3.5 min at 40 MS/s, 4.3 min at 10 MS/s |
 | startup | supply ramp with the clock running, then one RANGE edge (1 to 0 at 40 MS/s, 0 to 1 at 10 MS/s) | 4.8 min at 40 MS/s, 4.5 min at 10 MS/s |
-| offset | whole stage, three codes around zero, 30 mismatch samples at tt | 1.4 min a sample |
+| offset | whole stage, three codes around zero, 30 mismatch samples at tt | 1.4 min a sample (before the KLU solver) |
 | ota_ac | OTA, bias and caps in the amplify configuration, both loops broken in turn | 1 s |
 | noise | `.noise` of the sampling network and the amplify loop | 2 s |
 | comparator | clocked binary search for both trip points with the ladder | 14 s a sample |

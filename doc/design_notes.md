@@ -28,6 +28,10 @@ seven internal nodes to each MOSFET, so the stage bench wrote 3914 columns and t
 minutes. `save nointernals` cut the file to 28 MB, and the stage bench at tt (40 MS/s) now takes
 4.3 CPU minutes.
 
+**Stage bench over 5 CPU minutes at 10 MS/s.** After the comparator and decode changes the stage
+bench took 324 CPU seconds at tt and 10 MS/s. The KLU solver cut it to 258 s (208 s at 40 MS/s),
+with the residue error unchanged to 4 uV.
+
 **Device flattening named internal nets after the top.** `stage_figures.py` first resolved each
 subcircuit net in the scope of the top level, so VDS and VGS were read between the wrong nodes. A
 unit test with a two-level netlist caught it. Nets are now named by their subcircuit scope
@@ -89,11 +93,29 @@ at 40 MS/s (7.5 mV at 10 MS/s). The input devices are now 5 um by 0.9 um, which 
 **Mismatch about three times the plan's figure.** With 30 samples at tt the upper threshold's
 mean plus 3 sigma is 64.0 mV against 60 mV. The kit adds a 3 nm sigma to every device's length
 whatever its area, and at short lengths this dominates. A 3 nm change on one latch nmos moves the
-trip point by 6.0 mV, and on a 0.45 um input device by 7.8 mV. The row stays open until the latch
-and input devices are resized, which will also cost decision time.
+trip point by 6.0 mV, and on a 0.45 um input device by 7.8 mV. Three sizings were tried, each
+judged by the comparator bench with 30 samples at tt.
+
+| attempt | change | upper, mean + 3 sigma | lower, mean - 3 sigma | decision at ss_hot |
+|---|---|---|---|---|
+| 1 | input devices 10u/0.45u to 5u/0.9u | 64.0 mV | -55.2 mV | 0.658 ns |
+| 2 | latch nmos 6u in 2 fingers, latch pmos 2u | 59.3 mV | -50.8 mV | 0.719 ns |
+| 3 (kept) | latch nmos 4u in 2 fingers, latch pmos 2u | 59.1 mV | -51.7 mV | 0.670 ns |
+
+A sensitivity model built from one-sigma shifts of each device at ff_hot reproduced the old
+samples with a correlation of 0.99. It shows that the latch's length term hardly depends on its
+width, that longer latch devices cost 0.13 to 0.17 ns of decision time for little gain, and that
+larger input devices kick the ladder taps harder, so the 40 MS/s error grows. The row needs the
+ladder's tap recovery fixed first, so that larger input devices can pay off. It stays open.
 
 **Decision time at ss_hot.** The longer input devices slowed the decision at 1 mV overdrive to
-0.658 ns at ss_hot, above the 0.6 ns design target. It is still open.
+0.658 ns at ss_hot, and the resized latch to 0.670 ns, above the 0.6 ns design target. It is still
+open.
+
+**Ladder taps do not recover from kickback.** With 13.7 kohm at each tap and about 1.9 pF of
+decoupling, the tap time constant is about 26 ns. At 40 MS/s the taps sit about 20 mV (mostly
+common mode) off their DC level at each decision, and at ff_hot the upper threshold differs by
+7.5 mV between 40 and 10 MS/s. It is still open.
 
 **First comparator testbench never set the lower comparator.** Its first decisions came before the
 ladder taps had settled, and its coarse and fine ramps used different time steps. The testbench
