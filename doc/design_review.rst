@@ -54,14 +54,15 @@ review of the plan added R1 and R2. The last column gives what the covering run 
        one-hot break-before-make enables.
      - stage (codes within 1 mV of both thresholds), startup (row one_reference), decode
        testbench
-     - no reference overlap (0 ns) in all three, held code errors 0
+     - no reference overlap at tt (0 ns) in all three, held code errors 0. At ss_hot the
+       start-up bench reads a 0.91 ns overlap at vdd = 1.2 V during the ramp (open).
    * - L3
      - The comparator is slowest at ss_hot, where decision and decode took 1.25 to 1.3 ns.
      - medium
      - Size at ss_hot, decision and decode within 1.0 ns at every corner.
      - comparator (decision at 1 mV), decode testbench
      - decision 0.48 ns (0.670 ns at ss_hot, above the 0.6 ns target), late decision to enable
-       1.05 ns (open)
+       1.26 ns (open)
    * - L4
      - ff_hot runs 3.6 V across devices rated 3.3 V.
      - medium
@@ -82,7 +83,7 @@ review of the plan added R1 and R2. The last column gives what the covering run 
      - medium
      - Design for a true 3 sigma of 30 mV and a systematic of 10 mV or less.
      - comparator, 30 samples, every corner
-     - upper 59.1 mV (65.6 mV at ff_hot, missed), lower -51.7 mV. The kit's length mismatch was
+     - upper 59.1 mV (65.6 mV in one run at ff_hot), lower -51.7 mV. The kit's length mismatch was
        left out of the plan's figure (open).
    * - B2
      - The residue budget closed at 3.90 of 3.906 mV at ss_hot with the full load.

@@ -131,9 +131,23 @@ resized and the vcmo enable became a NAND with a four-high nmos stack.
 3.2 ns after p2d fell, against the 1.0 ns minimum and about 1.5 ns intended. The starved chain now
 gives 1.93 ns at tt in the decode testbench.
 
-**Late decisions reach the reference switches in 1.05 ns.** A decision that arrives after p2d has
-risen has to open the vcmo switch fully before refp or refn may close, through six gates. In the
-decode testbench at tt this takes 1.05 ns against the 0.4 ns design target. Normal decisions,
+**Two references on together at power-up.** The first whole CI run flagged an overlap of 0.97 ns in
+the start-up bench at ss_hot, 100 ns into the supply ramp (vdd at 1.2 V). A slow decision arrived
+while p2d was rising, so the refp and vcmo enables were requested at the same moment. Each
+enable waited only for the other's switch drive to be off, and both drives were still off, so
+both rose. Each enable now also waits until the others are no longer requested, through a NAND of
+the other request and its switch drive, which closes that race. The start-up bench at ss_hot still
+reads an overlap of 0.91 ns at vdd = 1.2 V, where enp passes half the supply while enz and enzb are
+between the rails. At that supply the gates sit close to their thresholds and their levels are not
+logic levels, so the interlock cannot hold. The references are ramped with the supply, and the
+switch drives there are within about 0.4 V of the switched nodes, but whether the switches conduct
+was not measured. Holding every enable off until the supply is up needs a supply detector, and it
+is still open.
+
+**Late decisions reach the reference switches in 1.26 ns.** A decision that arrives after p2d has
+risen has to open the vcmo switch fully before refp or refn may close. In the decode testbench at
+tt this took 1.05 ns, and 1.26 ns once the interlock also waited for the other requests, against
+the 0.4 ns design target. Normal decisions,
 including 1 mV overdrive at tt, arrive before p2d rises and take the short path from p2d (0.39 ns).
 It is still open.
 
