@@ -111,7 +111,7 @@ review of the plan added R1 and R2. The last column gives what the covering run 
      - Offset storage in p1 (auto-zero) is not built. A short stage bench with 30 mismatch samples
        measures the residue error that offset and capacitor mismatch give.
      - offset, 30 samples at tt
-     - 19 of 30 samples above 3.906 mV, worst 29.3 mV (open)
+     - 18 of 30 samples above 3.906 mV, worst 29.4 mV (open)
    * - R2
      - d1 d0 fell back to 01 in p1, when the comparators are cleared, while the interface promises
        them held until the next p2.

@@ -61,7 +61,7 @@ sampled kT/C.
 
 The stage bench also prints a closed-loop time constant of 1.09 ns at 40 MS/s, 12.0 ns phases with
 0.50 ns gaps, and the decode's edge order. With 30 mismatch samples at tt, the offset bench reads
-a residue error above 3.906 mV in 19 samples (worst 29.3 mV), because the OTA offset is not
+a residue error above 3.906 mV in 18 samples (worst 29.4 mV), because the OTA offset is not
 stored in the sampling phase. The threshold rows are judged at tt, and a run of 30 samples at
 ff_hot reads 65.6 mV for the upper threshold, above the limit. The residue error, start-up, gain,
 phase margin and noise rows are also met at ss_cold, ss_hot and ff_hot, each run once with

@@ -68,8 +68,9 @@ through Cf (about 28 uV input-referred). The instances were corrected, the CMFB 
 path as in the OTA loop testbench, and the resistors are `noisy=0`.
 
 **OTA offset is not stored.** The offset bench reads the residue at Vin = 0 and +-0.3 V with 30
-mismatch samples at tt. 19 of 30 samples exceed 3.906 mV, the sigma is 6.6 mV and the worst is
-29.3 mV. A fit of each sample's three reads gives an offset term of 10.1 mV sigma and a Cs/Cf term
+mismatch samples at tt. In its first run 19 of 30 samples exceeded 3.906 mV, the sigma was 6.6 mV
+and the worst was 29.3 mV (18 of 30 and 29.4 mV in `signoff run` after the comparator and decode
+changes). A fit of each sample's three reads gives an offset term of 10.1 mV sigma and a Cs/Cf term
 of 604 ppm sigma (0.45 mV at the 0.75 V lever). In p1 the top plates sit at vcmi, so the OTA offset
 reaches the residue as Vos/beta, and the kit's 3 nm length sigma on the 0.45 um input pair is its
 largest part. Offset storage in p1, or a longer input pair, is needed. It is still open.
