@@ -60,13 +60,16 @@ sampled kT/C.
 | lower threshold error, mean - 3 sigma | within +-60 mV | -51.7 mV | worse of the two rates | comparator, 30 samples |
 
 The stage bench also prints a closed-loop time constant of 1.09 ns at 40 MS/s, 12.0 ns phases with
-0.50 ns gaps, and the decode's edge order. With 30 mismatch samples at tt, the offset bench reads
-a residue error above 3.906 mV in 18 samples (worst 29.4 mV), because the OTA offset is not
-stored in the sampling phase. The threshold rows are judged at tt, and a run of 30 samples at
-ff_hot reads 65.6 mV for the upper threshold, above the limit. The residue error, start-up, gain,
-phase margin and noise rows are also met at ss_cold, ss_hot and ff_hot, each run once with
-`--corner`. Every row or part not met
-yet is listed in signoff/pending, with its best figure.
+0.50 ns gaps, and the decode's edge order.
+
+In `make test` (`signoff run` at every corner), the residue error, start-up, gain, phase margin
+and noise rows are met at ss_cold, ss_hot and ff_hot as well. The offset bench, with 30 mismatch
+samples at tt, reads a residue error above 3.906 mV in 18 samples (worst 29.4 mV), because the OTA
+offset is not stored in the sampling phase. At ss_hot the start-up bench sees two reference
+enables above half the supply together for 0.91 ns while the supply passes 1.2 V. The threshold
+rows are judged at tt, and a separate run of 30 samples at ff_hot reads 65.6 mV for the upper
+threshold, above the limit. Every row or part not met yet is listed in signoff/pending, with its
+best figure, and the run ends in SIGNOFF OPEN.
 
 ## Testbenches
 
