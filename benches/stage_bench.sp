@@ -4,8 +4,8 @@
 .include benches/next_stage.sp
 
 * Give every node a 10 Gohm path to ground, so that the operating point converges while the
-* next stage's switches are open. A summing node leaks 0.14 nA through it, which moves the
-* residue by about 3 uV in a phase. At 1 Tohm the operating point still failed at ss_hot.
+* next stage's switches are open. A summing node leaks 0.14 nA through it, which is estimated
+* to move the residue by about 3 uV in a phase. At 1 Tohm the operating point still failed at ss_hot.
 .option rshunt=1e10 klu
 
 * Step the input in the middle of p2. A step at the rise of p2 reached the comparators before

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and the
 plan. Each finding below was worked as a concrete case, and the plan carries its fix. A second
 review of the plan added R1 and R2. The last column gives what the covering run printed at tt
-(3.3 V, 27 C) on the schematic.
+(3.3 V, 27 C) on the schematic: the stage, start-up, loop, noise, comparator and offset figures
+are from `signoff run` in .ci/run, the decode figures from its block testbench run by hand, and
+the upper threshold at ff_hot from one `signoff sim` run with 30 samples.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +26,7 @@ review of the plan added R1 and R2. The last column gives what the covering run 
        output reset closes at least 1.0 ns after p2d falls. The stage is loaded by a half-size
        next stage with its own phase buffers and read at that load's p1e.
      - stage, every corner
-     - p2d falls 0.38 ns after the load's p1e, reset 1.79 ns after p2d, residue error 1.34 mV
+     - p2d falls 0.38 ns after the load's p1e, reset 1.79 ns after p2d, residue error 1.33 mV
    * - O2
      - At vcmi = 1.25 V the tail node sat 0.14 to 0.22 V high at ss_cold, against about 0.25 V
        needed.
@@ -90,7 +92,7 @@ review of the plan added R1 and R2. The last column gives what the covering run 
      - medium
      - 1.0 pF load budget at ss_hot, gm1 of 1.8 mS or more, residue judged at the stage's pins.
      - stage at ss_hot, both ranges
-     - time constant 1.09 ns (1.59 ns at ss_hot), residue error 1.34 mV (1.72 mV at ss_hot)
+     - time constant 1.09 ns (1.59 ns at ss_hot), residue error 1.33 mV (1.72 mV at ss_hot)
    * - B3
      - About 30 whole-stage transients did not fit a 30-minute CI.
      - medium
@@ -102,7 +104,7 @@ review of the plan added R1 and R2. The last column gives what the covering run 
      - low
      - Power table recounted to 2.90 and 0.80 mW.
      - stage, power of each supply
-     - 2.67 mW and 0.80 mW
+     - 2.69 mW and 0.80 mW
    * - R1
      - The top plates sit at vcmi in p1, so the OTA offset is not stored and appears as Vos/beta
        in the residue. The stage bench ran without mismatch, and the budget had no line for offset

@@ -43,14 +43,14 @@ ended.
 
 ## Results at typical
 
-These figures come from `signoff sim signoff/oropipe.toml BENCH --corner tt` on the schematic
-(tt, 3.3 V, 27 C unless stated). The noise row is an estimate from `.noise` of both phases plus
+These figures come from the tt runs of `signoff run` in `make test`, as .ci/run ran it on a clean
+clone of this version, on the schematic (tt, 3.3 V, 27 C unless stated). The noise row is an estimate from `.noise` of both phases plus
 sampled kT/C.
 
 | row | limit | 40 MS/s | 10 MS/s | bench |
 |---|---|---|---|---|
-| residue error | <= 3.906 mV | 1.34 mV | 1.22 mV | stage |
-| power | <= 3.2 mW, <= 1 mW | 2.67 mW | 0.80 mW | stage |
+| residue error | <= 3.906 mV | 1.33 mV | 1.21 mV | stage |
+| power | <= 3.2 mW, <= 1 mW | 2.69 mW | 0.80 mW | stage |
 | OTA DC gain | >= 60 dB | 71.8 dB | 74.8 dB | ota_ac |
 | phase margin, differential | >= 60 deg | 71.4 deg | 75.1 deg | ota_ac |
 | phase margin, CMFB | >= 60 deg | 88.5 deg | 87.7 deg | ota_ac |

@@ -80,6 +80,13 @@ largest part. Offset storage in p1, or a longer input pair, is needed. It is sti
 after the ramp at 40 MS/s. After RANGE 1 to 0 the first read at 10 MS/s was 4.70 mV, likely because
 vbp settles slowly at a quarter of the current. Both still meet the 32-cycle row at tt.
 
+**Start-up bench timing slips.** The clock and RANGE switch-over first fell at 0.8 ns into a frame,
+the same moment as a read, and now falls at 5 ns, where p1 is high in both clocks. A `ceil` of
+400n/100n came out as 5 and made the first segment 100 ns too long, so 0.01 is now taken off before
+the `ceil`. The overlap check flagged 55 ns while vdd was below 0.72 V and every enable was
+undefined, so it now counts only above 1.0 V of supply. A run with two RANGE edges took 8.4 CPU
+minutes, so each run now makes one edge (1 to 0 at 40 MS/s, 0 to 1 at 10 MS/s).
+
 **Start-up bench read a moving input.** With a continuous sine at the input the settled errors were
 5 to 6 mV and followed the input slope, because the stage samples about 0.37 ns after the pin. The
 input now steps once every 100 ns along the same sine, while both clocks are in p2.
@@ -117,6 +124,10 @@ open.
 decoupling, the tap time constant is about 26 ns. At 40 MS/s the taps sit about 20 mV (mostly
 common mode) off their DC level at each decision, and at ff_hot the upper threshold differs by
 7.5 mV between 40 and 10 MS/s. It is still open.
+
+**Comparator testbench tripped on ngspice syntax.** A `>` inside a `let` of the control block was
+taken as output redirection and cut the expression short, and `meas ... find v(a,b)` was
+rejected. The testbench uses `gt` and `lt`, and reads differences from `let` vectors.
 
 **First comparator testbench never set the lower comparator.** Its first decisions came before the
 ladder taps had settled, and its coarse and fine ramps used different time steps. The testbench
