@@ -24,7 +24,7 @@ READ = 25.8e-9
 FREQUENCY = 1.37e6
 
 
-def signals(bad_reads, error=0.01, overlaps=(), invalid_read=None, edges=EDGES):
+def signals(bad_reads, error=0.01, overlaps=(), invalid_read=None, edges=EDGES, through=()):
     """Ideal residues of a sine, but for the first bad_reads[k] reads after the k-th event."""
     time = np.arange(0, STOP, STEP)
     vdd = VDD * np.clip(time / RAMP, 0, 1)
@@ -58,22 +58,35 @@ def signals(bad_reads, error=0.01, overlaps=(), invalid_read=None, edges=EDGES):
     for start, width in overlaps:
         enpb = np.where((time > start) & (time < start + width), 0.0, enpb)
         enz = np.where((time > start) & (time < start + width), VDD, enz)
-    return {
+    # reference switch currents: (plate, first path, second path, start, width, amps)
+    switches = {name: np.zeros_like(time) for name in startup_figures.SWITCH_SIGNALS}
+    switches["v(xdut.csp)"] = np.full_like(time, 1.9)
+    switches["v(xdut.csn)"] = np.full_like(time, 1.9)
+    for plate, first, second, start, width, amps in through:
+        window = (time > start) & (time < start + width)
+        for index in (first, second):
+            device = startup_figures.PLATES[plate][index][1][0]
+            switches[device] = np.where(window, amps, switches[device])
+    columns = {
         "time": time, "v(vdd)": vdd, "v(vddd)": np.full_like(time, VDDD), "v(range)": range_pin,
-        "v(vinp)": 1.65 + vin / 2, "v(vinn)": 1.65 - vin / 2,
+        "v(sigp)": 1.65 + vin / 2, "v(sign)": 1.65 - vin / 2, "v(vcmo)": np.full_like(time, 1.65),
+        "v(xdut.vcmfb_ref)": np.full_like(time, 0.8),
         "v(voutp)": 1.65 + vout / 2, "v(voutn)": 1.65 - vout / 2,
         "v(refp)": np.full_like(time, 2.15), "v(refn)": np.full_like(time, 1.15),
         "v(d1)": d1, "v(d0)": d0, "v(xdut.p1e)": p1e, "v(xload.p1e)": next_p1e,
         "v(xdut.enp)": enp, "v(xdut.enpb)": enpb, "v(xdut.enz)": enz, "v(xdut.enzb)": VDD - enz,
         "v(xdut.enn)": enn, "v(xdut.ennb)": VDD - enn,
     }
+    columns.update(switches)
+    return columns
 
 
-def run(bad_reads, **options):
+def run(bad_reads, edges_only=False, **options):
+    """Figures of a synthetic run."""
     with tempfile.TemporaryDirectory() as folder:
         write_table(os.path.join(folder, "startup_signals.txt"), signals(bad_reads, **options))
         with redirect_stderr(io.StringIO()):
-            return startup_figures.figures(folder)
+            return startup_figures.figures(folder, edges_only)
 
 
 class StartupTest(unittest.TestCase):
@@ -94,8 +107,16 @@ class StartupTest(unittest.TestCase):
         self.assertEqual(figures["cycles_range_down"], 4)
         self.assertNotIn("cycles_range_up", figures)
         self.assertEqual(figures["cycles"], 4)
+        self.assertEqual(run((2,), edges=())["cycles"], 3)
+
+    def test_range_edges_alone(self):
+        print("startup_figures: range edges alone", file=sys.stderr)
+        figures = run((5, 1, 0), edges_only=True)
+        self.assertNotIn("cycles_supply", figures)
+        self.assertEqual(figures["cycles"], 2)
+        self.assertEqual(run((0, 0, 3), edges_only=True)["cycles"], 4)
         with self.assertRaises(BenchError):
-            run((0,), edges=())
+            run((0,), edges=(), edges_only=True)
 
     def test_worst_in_both_orders(self):
         print("startup_figures: worst of the three counts", file=sys.stderr)
@@ -119,6 +140,24 @@ class StartupTest(unittest.TestCase):
             figures = run((0, 0, 0), overlaps=overlaps)
             self.assertAlmostEqual(figures["ref_overlap_ns"], 1.0, delta=0.1)
             self.assertEqual(figures["two_refs_on"], 1)
+
+    def test_current_between_two_pins_through_a_plate(self):
+        # refp (2.15 V) drives into the plate at 1.9 V and vcmo (1.65 V) takes it out, pin to pin.
+        print("startup_figures: current between reference pins", file=sys.stderr)
+        for plate in ("v(xdut.csp)", "v(xdut.csn)"):
+            refp = 0 if plate == "v(xdut.csp)" else 2
+            figures = run((0, 0, 0), through=((plate, refp, 1, 500e-9, 2e-9, 20e-6),))
+            self.assertAlmostEqual(figures["ref_through_ua"], 20.0, delta=0.01)
+            self.assertEqual(figures["two_refs_on"], 1)
+            figures = run((0, 0, 0), through=((plate, refp, 1, 500e-9, 2e-9, 5e-6),))
+            self.assertAlmostEqual(figures["ref_through_ua"], 5.0, delta=0.01)
+            self.assertEqual(figures["two_refs_on"], 0)
+
+    def test_current_from_one_side_is_no_through_current(self):
+        # refp alone charging the plate is no current between pins.
+        figures = run((0, 0, 0), through=(("v(xdut.csp)", 0, 0, 500e-9, 2e-9, 50e-6),))
+        self.assertEqual(figures["ref_through_ua"], 0.0)
+        self.assertEqual(figures["two_refs_on"], 0)
 
     def test_overlap_below_one_volt_is_skipped(self):
         print("startup_figures: overlap early in the ramp", file=sys.stderr)
