@@ -19,10 +19,15 @@
 .param tgap={0.5n*stretch}
 .param tedge=150p
 .param tstart=1n
-.param tdecide=1.2n
-.param tlate=3n
+* A set arrives 0.8 ns after the fall of p1, as a decision at 1 mV takes in the stage at tt.
+* A late decision arrives after p2x has risen but before the timer runs out, and done falls
+* when the comparators precharge, shortly after p1 rises.
+.param tdecide=0.8n
+.param tlate=0.75n
+.param tprecharge=0.3n
 .param tclear=2n
 .param tq=100p
+.param tready={tstart+0.75*period}
 
 * cycle k: p1 rises at tp1r, falls at tp1r+thigh, p2 rises tgap later
 .param c1={tstart+1*period}
@@ -35,8 +40,9 @@
 .param c8={tstart+8*period}
 .param c9={tstart+9*period}
 .param c10={tstart+10*period}
+.param c11={tstart+11*period}
 .param tp2={thigh+tgap}
-.param tstop={c10+thigh/2}
+.param tstop={c11+thigh/2}
 .csparam period={period}
 .csparam thigh={thigh}
 .csparam tp2={tp2}
@@ -44,6 +50,7 @@
 .csparam vdd={vdd}
 .csparam vddd={vddd}
 .csparam tstart={tstart}
+.csparam tready={tready}
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -56,7 +63,8 @@ rp1 p1src p1 50
 rp2 p2src p2 50
 
 * decisions through 50 ohm
-* Cycle 1 +1, 2 zero, 3 -1, 4 late +1, 5 late -1, 6 both at once, 7 +1 then both, 8 -1, 9 zero.
+* Cycle 1 +1, 2 zero, 3 -1, 4 late +1, 5 late -1, 6 both at once, 7 +1 then both, 8 -1, 9 zero,
+* 10 the upper comparator never decides, so the timer gives zero.
 * Sets follow the fall of p1 and clears follow the rise of p1e, as the comparator latches give them.
 vqhi qhisrc 0 pwl(0 0
 + {c1+thigh+tdecide} 0 {c1+thigh+tdecide+tq} {vdd} {c2+tclear} {vdd} {c2+tclear+tq} 0
@@ -72,8 +80,37 @@ vqlo qlosrc 0 pwl(0 0
 rqhi qhisrc qhi 50
 rqlo qlosrc qlo 50
 
+* decision flags: each comparator flags its decision, set or not
+vdonehi donehisrc 0 pwl(0 0
++ {c1+thigh+tdecide} 0 {c1+thigh+tdecide+tq} {vdd} {c2+tprecharge} {vdd} {c2+tprecharge+tq} 0
++ {c2+thigh+tdecide} 0 {c2+thigh+tdecide+tq} {vdd} {c3+tprecharge} {vdd} {c3+tprecharge+tq} 0
++ {c3+thigh+tdecide} 0 {c3+thigh+tdecide+tq} {vdd} {c4+tprecharge} {vdd} {c4+tprecharge+tq} 0
++ {c4+tp2+tlate} 0 {c4+tp2+tlate+tq} {vdd} {c5+tprecharge} {vdd} {c5+tprecharge+tq} 0
++ {c5+thigh+tdecide} 0 {c5+thigh+tdecide+tq} {vdd} {c6+tprecharge} {vdd} {c6+tprecharge+tq} 0
++ {c6+thigh+tdecide} 0 {c6+thigh+tdecide+tq} {vdd} {c7+tprecharge} {vdd} {c7+tprecharge+tq} 0
++ {c7+thigh+tdecide} 0 {c7+thigh+tdecide+tq} {vdd} {c8+tprecharge} {vdd} {c8+tprecharge+tq} 0
++ {c8+thigh+tdecide} 0 {c8+thigh+tdecide+tq} {vdd} {c9+tprecharge} {vdd} {c9+tprecharge+tq} 0
++ {c9+thigh+tdecide} 0 {c9+thigh+tdecide+tq} {vdd} {c10+tprecharge} {vdd} {c10+tprecharge+tq} 0)
+vdonelo donelosrc 0 pwl(0 0
++ {c1+thigh+tdecide} 0 {c1+thigh+tdecide+tq} {vdd} {c2+tprecharge} {vdd} {c2+tprecharge+tq} 0
++ {c2+thigh+tdecide} 0 {c2+thigh+tdecide+tq} {vdd} {c3+tprecharge} {vdd} {c3+tprecharge+tq} 0
++ {c3+thigh+tdecide} 0 {c3+thigh+tdecide+tq} {vdd} {c4+tprecharge} {vdd} {c4+tprecharge+tq} 0
++ {c4+thigh+tdecide} 0 {c4+thigh+tdecide+tq} {vdd} {c5+tprecharge} {vdd} {c5+tprecharge+tq} 0
++ {c5+tp2+tlate} 0 {c5+tp2+tlate+tq} {vdd} {c6+tprecharge} {vdd} {c6+tprecharge+tq} 0
++ {c6+thigh+tdecide} 0 {c6+thigh+tdecide+tq} {vdd} {c7+tprecharge} {vdd} {c7+tprecharge+tq} 0
++ {c7+tp2+tlate} 0 {c7+tp2+tlate+tq} {vdd} {c8+tprecharge} {vdd} {c8+tprecharge+tq} 0
++ {c8+thigh+tdecide} 0 {c8+thigh+tdecide+tq} {vdd} {c9+tprecharge} {vdd} {c9+tprecharge+tq} 0
++ {c9+thigh+tdecide} 0 {c9+thigh+tdecide+tq} {vdd} {c10+tprecharge} {vdd} {c10+tprecharge+tq} 0
++ {c10+thigh+tdecide} 0 {c10+thigh+tdecide+tq} {vdd} {c11+tprecharge} {vdd} {c11+tprecharge+tq} 0)
+rdonehi donehisrc donehi 1k
+rdonelo donelosrc donelo 1k
+
+* ready from the bias block, raised in the middle of the first p2
+vready readysrc 0 pwl(0 0 {tready} 0 {tready+tedge} {vdd})
+rready readysrc ready 1k
+
 * decode and its loads in the stage
-xdecode p1 p2 qhi qlo p1e p1d p1db p2e p2d p2db p1r p1rb cclk
+xdecode p1 p2 qhi qlo ready donehi donelo p1e p1d p1db p2e p2d p2db p1r p1rb cclk
 + enp enpb enz enzb enn ennb d1 d0 vdd vddd 0 decode
 cp1e p1e 0 100f
 cp1d p1d 0 150f
@@ -196,6 +233,77 @@ print p1e_after_p1_ns p1d_after_p1e_ns p1db_after_p1e_ns p2e_after_p1d_ns p2d_af
 print p2d_after_p2e_ns p2d_after_next_p1e_ns p1e_after_p2d_ns p1d_after_p2d_ns
 print p1r_after_p2d_ns p2e_after_p1r_ns cclk_after_p1e_ns cclk_after_p1d_ns p1e_after_cclk_ns cclk_after_p1_ns
 
+* enables held low until ready
+echo "ready gate"
+let t_held = tstart + tp2 + 1n
+let t_free = tready + 2.2n
+let held_enp = -1
+let held_enz = -1
+let held_enn = -1
+let held_enpb = -1
+let held_enzb = -1
+let held_ennb = -1
+let free_enz = -1
+meas tran held_enp max v(enp) from=$&t_held to=$&tready
+meas tran held_enz max v(enz) from=$&t_held to=$&tready
+meas tran held_enn max v(enn) from=$&t_held to=$&tready
+meas tran held_enpb min v(enpb) from=$&t_held to=$&tready
+meas tran held_enzb min v(enzb) from=$&t_held to=$&tready
+meas tran held_ennb min v(ennb) from=$&t_held to=$&tready
+meas tran free_enz find v(enz) at=$&t_free
+let ready_gate_errors = 0
+if held_enp > 0.1*vdd | held_enz > 0.1*vdd | held_enn > 0.1*vdd
+  let ready_gate_errors = ready_gate_errors + 1
+end
+if held_enpb < 0.9*vdd | held_enzb < 0.9*vdd | held_ennb < 0.9*vdd
+  let ready_gate_errors = ready_gate_errors + 1
+end
+if free_enz < half
+  let ready_gate_errors = ready_gate_errors + 1
+end
+print ready_gate_errors
+
+* flip and reference edges of cycles 1 (+1), 2 (0) and 3 (-1), all decided before p2
+echo "flip against references"
+let flip_lead = vector(3)
+let enable_after_p2 = vector(3)
+let cycle = 1
+while cycle < 4
+  let tc = tstart + cycle*period + tp2 - 1n
+  let tf_p2 = -1
+  let tf_p2d = -1
+  let tf_p2db = -1
+  let tf_on = -1
+  let tf_onb = -1
+  meas tran tf_p2 when v(p2)=$&half rise=1 from=$&tc
+  meas tran tf_p2d when v(p2d)=$&half rise=1 from=$&tc
+  meas tran tf_p2db when v(p2db)=$&half fall=1 from=$&tc
+  if cycle eq 1
+    meas tran tf_on when v(enp)=$&half rise=1 from=$&tc
+    meas tran tf_onb when v(enpb)=$&half fall=1 from=$&tc
+  end
+  if cycle eq 2
+    meas tran tf_on when v(enz)=$&half rise=1 from=$&tc
+    meas tran tf_onb when v(enzb)=$&half fall=1 from=$&tc
+  end
+  if cycle eq 3
+    meas tran tf_on when v(enn)=$&half rise=1 from=$&tc
+    meas tran tf_onb when v(ennb)=$&half fall=1 from=$&tc
+  end
+  if tf_p2 < tc | tf_p2d < tc | tf_p2db < tc | tf_on < tc | tf_onb < tc
+    echo "error: flip or reference edge not found in cycle $&cycle"
+    let failed = 1
+  end
+  let lead_n = abs(tf_on - tf_p2d)
+  let lead_p = abs(tf_onb - tf_p2db)
+  let flip_lead[cycle-1] = ns*(lead_n + lead_p + abs(lead_n - lead_p))/2
+  let enable_after_p2[cycle-1] = ns*((tf_on + tf_onb + abs(tf_on - tf_onb))/2 - tf_p2)
+  let cycle = cycle + 1
+end
+let flip_skew_ns = vecmax(flip_lead)
+let enable_after_p2_ns = vecmax(enable_after_p2)
+print flip_skew_ns enable_after_p2_ns
+
 * decision to both gates of the new reference, on each late decision
 echo "decision to enable"
 let late_hi = tstart + 4*period + tp2
@@ -221,20 +329,40 @@ let dec_to_enable_lo_ns = ns*((tenn_on + tennb_on + abs(tenn_on - tennb_on))/2 -
 let dec_to_enable_ns = (dec_to_enable_hi_ns + dec_to_enable_lo_ns + abs(dec_to_enable_hi_ns - dec_to_enable_lo_ns))/2
 print dec_to_enable_ns dec_to_enable_hi_ns dec_to_enable_lo_ns
 
+* edge that the timer gives when the upper comparator never decides
+echo "timer"
+let t_slow = tstart + 10*period + tp2 - 1n
+let tslow_p2 = -1
+let tslow_enz = -1
+let tslow_enzb = -1
+let tslow_p2d = -1
+meas tran tslow_p2 when v(p2)=$&half rise=1 from=$&t_slow
+meas tran tslow_enz when v(enz)=$&half rise=1 from=$&t_slow
+meas tran tslow_enzb when v(enzb)=$&half fall=1 from=$&t_slow
+meas tran tslow_p2d when v(p2d)=$&half rise=1 from=$&t_slow
+if tslow_p2 < t_slow | tslow_enz < t_slow | tslow_enzb < t_slow | tslow_p2d < t_slow
+  echo "error: the timer gave no edge"
+  let failed = 1
+end
+let timer_enable_after_p2_ns = ns*((tslow_enz + tslow_enzb + abs(tslow_enz - tslow_enzb))/2 - tslow_p2)
+let timer_flip_after_p2_ns = ns*(tslow_p2d - tslow_p2)
+print timer_enable_after_p2_ns timer_flip_after_p2_ns
+
 * stage code at the end of each p2 and in the middle of the next p1
 echo "held code"
-let expect1 = 0*vector(10)
-let expect0 = 0*vector(10)
+let expect1 = 0*vector(11)
+let expect0 = 0*vector(11)
 let expect1[1] = 1
 let expect0[2] = 1
 let expect1[4] = 1
 let expect0[6] = 1
 let expect0[7] = 1
 let expect0[9] = 1
+let expect0[10] = 1
 let held_code_errors = 0
 let code_errors = 0
 let cycle = 1
-while cycle < 10
+while cycle < 11
   let tend = tstart + cycle*period + tp2 + thigh - 0.3n
   let tmid = tstart + (cycle + 1)*period + thigh/2
   let end1 = -1
@@ -258,6 +386,10 @@ while cycle < 10
   let cycle = cycle + 1
 end
 print held_code_errors code_errors
+if ready_gate_errors > 0
+  echo "error: an enable rose before ready"
+  let failed = 1
+end
 
 * reference state of each enable, on while either of its gates conducts
 echo "reference enables"

@@ -5,16 +5,17 @@
 
 .subckt next_stage vinp vinn refp refn vcmo vcmi p1 p2 vdd vddd vss
 
-* phase buffers, fed swapped
-xdecode p2 p1 qhi qlo p1e p1d p1db p2e p2d p2db p1r p1rb cclk
+* phase buffers, fed swapped, with ready held high through 10 kohm
+rready vdd ready 10k
+xdecode p2 p1 qhi qlo ready donehi donelo p1e p1d p1db p2e p2d p2db p1r p1rb cclk
 + enp enpb enz enzb enn ennb d1 d0 vdd vddd vss decode
 cd1 d1 vss 20f
 cd0 d0 vss 20f
 
 * comparators and ladder
 xladder refp refn th5 th3 vss ladder
-xcomphi vinp vinn th5 th3 cclk p1e qhi qhib vdd vss comparator
-xcomplo vinn vinp th5 th3 cclk p1e qlo qlob vdd vss comparator
+xcomphi vinp vinn th5 th3 cclk p1e qhi donehi vdd vss comparator
+xcomplo vinn vinp th5 th3 cclk p1e qlo donelo vdd vss comparator
 
 * half-size input switches
 xminsp csp p1d vinp vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u

@@ -32,13 +32,13 @@ vhigh high 0 {vdd}
 vlow low 0 0
 
 * bias and OTA, with the positive summing node on the inverting input as in the stage
-xbias ibias range vcmi vcmo vbn vbnc vbpc vbp vcmfb_ref vdd_bias 0 bias
-xota sumn sump oop oon vcmo vcmfb_ref low high vbn vbnc vbpc vbp vdd_ota 0 ota
+xbias ibias range vcmi vcmo vbn vbnc vbpc vbp vcmfb_ref ready vdd_bias 0 bias
+xota sumn sump oop oon vcmo vcmfb_ref cmfb cmg low low high vbn vbnc vbpc vbp vdd_ota 0 ota
 
 * flip-around network at p2: Cf to the outputs, Cs to vcmo, input and top-plate switches open
 xsamp vcmo vcmo sump sumn csp csn cfp cfn outp outn refp refn vcmo vcmi
 + low low high high low low high high low low high vdd 0 sampler
-xcaps sump sumn csp csn cfp cfn caparray
+xcaps sump sumn csp csn cfp cfn 0 caparray
 
 * next stage at its sampling phase: 0.5 pF a side and two comparator inputs
 xldp outp 0 cap_cmim w=18.3u l=18.3u
@@ -46,15 +46,11 @@ xldn outn 0 cap_cmim w=18.3u l=18.3u
 ccmpp outp 0 30f
 ccmpn outn 0 30f
 
-* estimated wire loads, as in the stage
+* estimated output wire loads, as in the stage
+* The summing nodes and plates get no estimate, because the extracted OTA and array carry their
+* wiring out to the block edges.
 cwoutp outp 0 50f
 cwoutn outn 0 50f
-cwsump sump 0 10f
-cwsumn sumn 0 10f
-cwcsp csp 0 15f
-cwcsn csn 0 15f
-cwcfp cfp 0 15f
-cwcfn cfn 0 15f
 
 * differential break at the OTA outputs (network side minus OTA side), Middlebrook injection
 vinjp outp oop dc 0 ac 0
@@ -62,23 +58,58 @@ vinjn outn oon dc 0 ac 0
 iinjp 0 outp dc 0 ac 0
 iinjn 0 outn dc 0 ac 0
 
-* CMFB break inside each sense capacitor's 55 mohm series resistor R1
-* A current v/R1 across R1 stands for a series source v, because the loop passes through no pin.
-icvp xota.xcsp.1 xota.cmfb dc 0 ac 0
-icvn xota.xcsn.1 xota.cmfb dc 0 ac 0
-iccx 0 xota.cmfb dc 0 ac 0
+* CM break between the sense node and the tail gates (gate side minus sense side), Middlebrook injection
+vcminj cmg cmfb dc 0 ac 0
+icminj 0 cmg dc 0 ac 0
 
 * bench-only DC paths of the floating nodes, poles near 160 Hz
+* The summing-node paths also hold the differential output at the offset that vswing sets,
+* read on the network side of the break so that they stay inside the measured loop.
 * The CMFB node's path ends on vcmfb_ref plus the output CM error, which is what its sense
 * capacitors hold after a p1 reset. A plain path to vcmfb_ref leaves the output CM to leakage.
-rdcp sump vcmi 1g
-rdcn sumn vcmi 1g
+* It ends on the gate side of the CM break to keep it out of the measured CM loop. On the sense
+* side it follows the output CM at a gain of 1 and lifts that loop gain below 1 kHz (58 dB at tt).
+vswing swing 0 dc 0
+bdcp dcp 0 v = v(vcmi) + 0.5*(v(outp) - v(outn) - v(swing))
+bdcn dcn 0 v = v(vcmi) - 0.5*(v(outp) - v(outn) - v(swing))
+rdcp sump dcp 1g
+rdcn sumn dcn 1g
 ecmdc cmdc 0 vol='v(vcmfb_ref) + (v(oop) + v(oon))/2 - v(vcmo)'
-rdcc xota.cmfb cmdc 1g
+rdcc cmg cmdc 1g
+
+* saturation replicas
+* Each OTA device is read from one finger of the kit's device at the schematic's L and finger
+* width, whose terminals copy the OTA's own nets. The extracted OTA renumbers its devices, so its
+* margins cannot be read by name, and the replicas read the same on both views. They load nothing.
+ecinp copy_inp 0 sumn 0 1
+ecinn copy_inn 0 sump 0 1
+ecan copy_an 0 xota.an 0 1
+ecap copy_ap 0 xota.ap 0 1
+ectail copy_tail 0 xota.tail 0 1
+ecbn copy_bn 0 xota.bn 0 1
+ecbp copy_bp 0 xota.bp 0 1
+ecoutp copy_outp 0 oop 0 1
+ecoutn copy_outn 0 oon 0 1
+ecvbn copy_vbn 0 vbn 0 1
+ecvbnc copy_vbnc 0 vbnc 0 1
+ecvbpc copy_vbpc 0 vbpc 0 1
+ecvbp copy_vbp 0 vbp 0 1
+eccmg copy_cmg 0 cmg 0 1
+ecvdd copy_vdd 0 vdd_ota 0 1
+xrm1 copy_an copy_inp copy_tail 0 sg13_hv_nmos w=4.4u l=0.45u ng=1
+xrm2 copy_ap copy_inn copy_tail 0 sg13_hv_nmos w=4.4u l=0.45u ng=1
+xrm3 copy_outn copy_vbnc copy_an 0 sg13_hv_nmos w=12u l=1.2u ng=1
+xrm4 copy_outp copy_vbnc copy_ap 0 sg13_hv_nmos w=12u l=1.2u ng=1
+xrm5 copy_outn copy_vbpc copy_bn copy_vdd sg13_hv_pmos w=4u l=0.6u ng=1
+xrm6 copy_outp copy_vbpc copy_bp copy_vdd sg13_hv_pmos w=4u l=0.6u ng=1
+xrm7 copy_bn copy_vbp copy_vdd copy_vdd sg13_hv_pmos w=6u l=1u ng=1
+xrm8 copy_bp copy_vbp copy_vdd copy_vdd sg13_hv_pmos w=6u l=1u ng=1
+xrm9 copy_tail copy_vbn 0 0 sg13_hv_nmos w=1.5u l=0.6u ng=1
+xrm10 copy_tail copy_cmg 0 0 sg13_hv_nmos w=1.5u l=0.6u ng=1
 
 * starting guesses, because the 1 Gohm nodes can send gmin stepping to a false point
 .nodeset v(oop)=1.65 v(oon)=1.65 v(outp)=1.65 v(outn)=1.65 v(sump)=1.4 v(sumn)=1.4
-.nodeset v(xota.cmfb)=0.75 v(xota.tail)=0.5 v(ibias)=0.75 v(vbn)=0.75 v(vcmfb_ref)=0.75
+.nodeset v(cmfb)=0.75 v(xota.tail)=0.5 v(ibias)=0.75 v(vbn)=0.75 v(vcmfb_ref)=0.75
 .nodeset v(vbnc)=1.95 v(vbp)={vdd-1.0} v(vbpc)={vdd-1.3} v(xbias.rx)=1.65 v(xbias.rt)=0.5
 
 .control
@@ -88,46 +119,38 @@ set num_threads=1
 op
 let v_sump_v = v(sump)
 let v_sumn_v = v(sumn)
-let v_cmfb_v = v(xota.cmfb)
+let v_cmfb_v = v(cmfb)
 let v_outp_v = v(oop)
 let v_outn_v = v(oon)
 let v_vcmfb_ref_v = v(vcmfb_ref)
 print v_sump_v v_sumn_v v_cmfb_v v_outp_v v_outn_v v_vcmfb_ref_v
 
 * reject a point that does not hold the DC paths
-let dc_err = abs(v(sump) - v(vcmi)) + abs(v(sumn) - v(vcmi)) + abs(v(xota.cmfb) - v(cmdc))
+let dc_err = abs(v(sump) - v(dcp)) + abs(v(sumn) - v(dcn)) + abs(v(cmfb) - v(cmdc))
 if dc_err > 2m
   echo "error: operating point does not hold the 1 Gohm DC paths"
   quit 1
 end
 
 * saturation margins, vds - vdsat
-let sat_m1_v = abs(@n.xota.xm1.nsg13_hv_nmos[vds]) - abs(@n.xota.xm1.nsg13_hv_nmos[vdss])
-let sat_m2_v = abs(@n.xota.xm2.nsg13_hv_nmos[vds]) - abs(@n.xota.xm2.nsg13_hv_nmos[vdss])
-let sat_m3_v = abs(@n.xota.xm3.nsg13_hv_nmos[vds]) - abs(@n.xota.xm3.nsg13_hv_nmos[vdss])
-let sat_m4_v = abs(@n.xota.xm4.nsg13_hv_nmos[vds]) - abs(@n.xota.xm4.nsg13_hv_nmos[vdss])
-let sat_m5_v = abs(@n.xota.xm5.nsg13_hv_pmos[vds]) - abs(@n.xota.xm5.nsg13_hv_pmos[vdss])
-let sat_m6_v = abs(@n.xota.xm6.nsg13_hv_pmos[vds]) - abs(@n.xota.xm6.nsg13_hv_pmos[vdss])
-let sat_m7_v = abs(@n.xota.xm7.nsg13_hv_pmos[vds]) - abs(@n.xota.xm7.nsg13_hv_pmos[vdss])
-let sat_m8_v = abs(@n.xota.xm8.nsg13_hv_pmos[vds]) - abs(@n.xota.xm8.nsg13_hv_pmos[vdss])
-let sat_m9_v = abs(@n.xota.xm9.nsg13_hv_nmos[vds]) - abs(@n.xota.xm9.nsg13_hv_nmos[vdss])
-let sat_m10_v = abs(@n.xota.xm10.nsg13_hv_nmos[vds]) - abs(@n.xota.xm10.nsg13_hv_nmos[vdss])
+let sat_m1_v = abs(@n.xrm1.nsg13_hv_nmos[vds]) - abs(@n.xrm1.nsg13_hv_nmos[vdss])
+let sat_m2_v = abs(@n.xrm2.nsg13_hv_nmos[vds]) - abs(@n.xrm2.nsg13_hv_nmos[vdss])
+let sat_m3_v = abs(@n.xrm3.nsg13_hv_nmos[vds]) - abs(@n.xrm3.nsg13_hv_nmos[vdss])
+let sat_m4_v = abs(@n.xrm4.nsg13_hv_nmos[vds]) - abs(@n.xrm4.nsg13_hv_nmos[vdss])
+let sat_m5_v = abs(@n.xrm5.nsg13_hv_pmos[vds]) - abs(@n.xrm5.nsg13_hv_pmos[vdss])
+let sat_m6_v = abs(@n.xrm6.nsg13_hv_pmos[vds]) - abs(@n.xrm6.nsg13_hv_pmos[vdss])
+let sat_m7_v = abs(@n.xrm7.nsg13_hv_pmos[vds]) - abs(@n.xrm7.nsg13_hv_pmos[vdss])
+let sat_m8_v = abs(@n.xrm8.nsg13_hv_pmos[vds]) - abs(@n.xrm8.nsg13_hv_pmos[vdss])
+let sat_m9_v = abs(@n.xrm9.nsg13_hv_nmos[vds]) - abs(@n.xrm9.nsg13_hv_nmos[vdss])
+let sat_m10_v = abs(@n.xrm10.nsg13_hv_nmos[vds]) - abs(@n.xrm10.nsg13_hv_nmos[vdss])
 print sat_m1_v sat_m2_v sat_m3_v sat_m4_v sat_m5_v sat_m6_v sat_m7_v sat_m8_v sat_m9_v sat_m10_v
 
 * currents and input gm
-let gm1_ms = 1000*@n.xota.xm1.nsg13_hv_nmos[gm]
+* input gm of the twenty fingers of a side
+let gm1_ms = 20*1000*@n.xrm1.nsg13_hv_nmos[gm]
 let ota_supply_ua = 1e6*i(vmota)
 let bias_supply_ua = 1e6*i(vmbias)
 let bias_total_ua = 1e6*(i(vmbias) - i(vbsup))
-
-* read the sense capacitor parts for the CMFB injection
-let r1 = @r.xota.xcsp.r1[resistance]
-let csp = @c.xota.xcsp.c1[capacitance]
-let csn = @c.xota.xcsn.c1[capacitance]
-if r1 <= 0 | csp <= 0 | csn <= 0
-  echo "error: sense capacitor R1 or core not read"
-  quit 1
-end
 
 * Crossings are found by a search down from the top of the sweep with log-log interpolation.
 * Every result starts at a value that fails the checks, so a missed crossing cannot pass.
@@ -221,28 +244,17 @@ if gain_db < -900 | beta < 0 | ugf_mhz < 0 | fc_dm_mhz < 0 | pm_diff_deg < -900 
 end
 let tau_ns = 1e3/(2*pi*fc_dm_mhz)
 
-* CMFB loop, voltage injection of 1 V in series with each R1
-let r1 = op1.r1
-let icv = 1/r1
-alter @icvp[acmag] = $&icv
-alter @icvn[acmag] = $&icv
+* CMFB loop, voltage injection
+alter @vcminj[acmag] = 1
 ac dec 20 10 10g
-let vy_cm = (v(xota.xcsp.1) + v(xota.xcsn.1))/2
-let tv_cm = -vy_cm/v(xota.cmfb)
-alter @icvp[acmag] = 0
-alter @icvn[acmag] = 0
+let tv_cm = -v(cmfb)/v(cmg)
+alter @vcminj[acmag] = 0
 
-* CMFB loop, current injection into the CMFB node
-alter @iccx[acmag] = 1
+* CMFB loop, current injection
+alter @icminj[acmag] = 1
 ac dec 20 10 10g
-alter @iccx[acmag] = 0
-
-* Take the returned current from the voltage across each MIM core, because the drop across
-* the 55 mohm R1 loses the digits.
-let cp = op1.csp
-let cn = op1.csn
-let w = 2*pi*real(frequency)
-let iy_cm = j(w*cp)*(v(oop) - v(xota.xcsp.1)) + j(w*cn)*(v(oon) - v(xota.xcsn.1))
+alter @icminj[acmag] = 0
+let iy_cm = -i(vcminj)
 let ti_cm = -iy_cm/(1 + iy_cm)
 let t_cm = (ac3.tv_cm*ti_cm - 1)/(ac3.tv_cm + ti_cm + 2)
 let fr = real(frequency)
@@ -277,17 +289,133 @@ while k < nf
   let k = k + 1
 end
 let t_pk_re = real(t_cm[kpk])
-let t_cm_peak_db = db(t_cm_mag[kpk])
+let cm_loop_gain_db = db(t_cm_mag[kpk])
 if fc_cm_mhz < 0 | pm_cm_deg < -900 | t_pk_re <= 0
   echo "error: common-mode loop not measured"
   quit 1
 end
 
+* gain and saturation margins at full swing, +-0.5 V a side
+* Each point is an operating point held by the DC paths, then the pin ratio at 100 Hz.
+* Plots are named as they are made, so each is kept by name in a variable.
+* operating point at +1 V differential
+alter vswing dc = 1
+op
+let dc_err = abs(v(sump) - v(dcp)) + abs(v(sumn) - v(dcn)) + abs(v(cmfb) - v(cmdc))
+let swing_err = abs(v(oop) - v(oon) - v(swing))
+if dc_err > 2m | swing_err > 10m
+  echo "error: operating point at +1 V does not hold its DC paths"
+  quit 1
+end
+set plot_pos = $curplot
+let v_outp_pos_v = v(oop)
+let v_outn_pos_v = v(oon)
+print v_outp_pos_v v_outn_pos_v
+let pos_m1 = abs(@n.xrm1.nsg13_hv_nmos[vds]) - abs(@n.xrm1.nsg13_hv_nmos[vdss])
+let pos_m2 = abs(@n.xrm2.nsg13_hv_nmos[vds]) - abs(@n.xrm2.nsg13_hv_nmos[vdss])
+let pos_m3 = abs(@n.xrm3.nsg13_hv_nmos[vds]) - abs(@n.xrm3.nsg13_hv_nmos[vdss])
+let pos_m4 = abs(@n.xrm4.nsg13_hv_nmos[vds]) - abs(@n.xrm4.nsg13_hv_nmos[vdss])
+let pos_m5 = abs(@n.xrm5.nsg13_hv_pmos[vds]) - abs(@n.xrm5.nsg13_hv_pmos[vdss])
+let pos_m6 = abs(@n.xrm6.nsg13_hv_pmos[vds]) - abs(@n.xrm6.nsg13_hv_pmos[vdss])
+let pos_m7 = abs(@n.xrm7.nsg13_hv_pmos[vds]) - abs(@n.xrm7.nsg13_hv_pmos[vdss])
+let pos_m8 = abs(@n.xrm8.nsg13_hv_pmos[vds]) - abs(@n.xrm8.nsg13_hv_pmos[vdss])
+let pos_m9 = abs(@n.xrm9.nsg13_hv_nmos[vds]) - abs(@n.xrm9.nsg13_hv_nmos[vdss])
+let pos_m10 = abs(@n.xrm10.nsg13_hv_nmos[vds]) - abs(@n.xrm10.nsg13_hv_nmos[vdss])
+alter @vinjp[acmag] = 0.5
+alter @vinjn[acmag] = 0.5
+alter @vinjn[acphase] = 180
+ac dec 20 10 1k
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
+alter @vinjn[acphase] = 0
+let gain_pos_db = -999
+let a_db = db((v(oop) - v(oon))/(v(sumn) - v(sump)))
+if abs(real(frequency[20])/100 - 1) < 1e-6
+  let gain_pos_db = a_db[20]
+end
+set plot_pos_ac = $curplot
+
+* operating point at -1 V differential
+alter vswing dc = -1
+op
+let dc_err = abs(v(sump) - v(dcp)) + abs(v(sumn) - v(dcn)) + abs(v(cmfb) - v(cmdc))
+let swing_err = abs(v(oop) - v(oon) - v(swing))
+if dc_err > 2m | swing_err > 10m
+  echo "error: operating point at -1 V does not hold its DC paths"
+  quit 1
+end
+set plot_neg = $curplot
+let v_outp_neg_v = v(oop)
+let v_outn_neg_v = v(oon)
+print v_outp_neg_v v_outn_neg_v
+let neg_m1 = abs(@n.xrm1.nsg13_hv_nmos[vds]) - abs(@n.xrm1.nsg13_hv_nmos[vdss])
+let neg_m2 = abs(@n.xrm2.nsg13_hv_nmos[vds]) - abs(@n.xrm2.nsg13_hv_nmos[vdss])
+let neg_m3 = abs(@n.xrm3.nsg13_hv_nmos[vds]) - abs(@n.xrm3.nsg13_hv_nmos[vdss])
+let neg_m4 = abs(@n.xrm4.nsg13_hv_nmos[vds]) - abs(@n.xrm4.nsg13_hv_nmos[vdss])
+let neg_m5 = abs(@n.xrm5.nsg13_hv_pmos[vds]) - abs(@n.xrm5.nsg13_hv_pmos[vdss])
+let neg_m6 = abs(@n.xrm6.nsg13_hv_pmos[vds]) - abs(@n.xrm6.nsg13_hv_pmos[vdss])
+let neg_m7 = abs(@n.xrm7.nsg13_hv_pmos[vds]) - abs(@n.xrm7.nsg13_hv_pmos[vdss])
+let neg_m8 = abs(@n.xrm8.nsg13_hv_pmos[vds]) - abs(@n.xrm8.nsg13_hv_pmos[vdss])
+let neg_m9 = abs(@n.xrm9.nsg13_hv_nmos[vds]) - abs(@n.xrm9.nsg13_hv_nmos[vdss])
+let neg_m10 = abs(@n.xrm10.nsg13_hv_nmos[vds]) - abs(@n.xrm10.nsg13_hv_nmos[vdss])
+alter @vinjp[acmag] = 0.5
+alter @vinjn[acmag] = 0.5
+alter @vinjn[acphase] = 180
+ac dec 20 10 1k
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
+alter @vinjn[acphase] = 0
+let gain_neg_db = -999
+let a_db = db((v(oop) - v(oon))/(v(sumn) - v(sump)))
+if abs(real(frequency[20])/100 - 1) < 1e-6
+  let gain_neg_db = a_db[20]
+end
+set plot_neg_ac = $curplot
+
+* worst margin of each device over both ends of the swing, in mV
+* min(a, b) is written (a + b - |a - b|)/2.
+let sat_m1_mv = 1000*({$plot_pos}.pos_m1 + {$plot_neg}.neg_m1 - abs({$plot_pos}.pos_m1 - {$plot_neg}.neg_m1))/2
+let sat_m2_mv = 1000*({$plot_pos}.pos_m2 + {$plot_neg}.neg_m2 - abs({$plot_pos}.pos_m2 - {$plot_neg}.neg_m2))/2
+let sat_m3_mv = 1000*({$plot_pos}.pos_m3 + {$plot_neg}.neg_m3 - abs({$plot_pos}.pos_m3 - {$plot_neg}.neg_m3))/2
+let sat_m4_mv = 1000*({$plot_pos}.pos_m4 + {$plot_neg}.neg_m4 - abs({$plot_pos}.pos_m4 - {$plot_neg}.neg_m4))/2
+let sat_m5_mv = 1000*({$plot_pos}.pos_m5 + {$plot_neg}.neg_m5 - abs({$plot_pos}.pos_m5 - {$plot_neg}.neg_m5))/2
+let sat_m6_mv = 1000*({$plot_pos}.pos_m6 + {$plot_neg}.neg_m6 - abs({$plot_pos}.pos_m6 - {$plot_neg}.neg_m6))/2
+let sat_m7_mv = 1000*({$plot_pos}.pos_m7 + {$plot_neg}.neg_m7 - abs({$plot_pos}.pos_m7 - {$plot_neg}.neg_m7))/2
+let sat_m8_mv = 1000*({$plot_pos}.pos_m8 + {$plot_neg}.neg_m8 - abs({$plot_pos}.pos_m8 - {$plot_neg}.neg_m8))/2
+let sat_m9_mv = 1000*({$plot_pos}.pos_m9 + {$plot_neg}.neg_m9 - abs({$plot_pos}.pos_m9 - {$plot_neg}.neg_m9))/2
+let sat_m10_mv = 1000*({$plot_pos}.pos_m10 + {$plot_neg}.neg_m10 - abs({$plot_pos}.pos_m10 - {$plot_neg}.neg_m10))/2
+let sat_min_mv = sat_m1_mv
+let sat_min_mv = (sat_min_mv + sat_m2_mv - abs(sat_min_mv - sat_m2_mv))/2
+let sat_min_mv = (sat_min_mv + sat_m3_mv - abs(sat_min_mv - sat_m3_mv))/2
+let sat_min_mv = (sat_min_mv + sat_m4_mv - abs(sat_min_mv - sat_m4_mv))/2
+let sat_min_mv = (sat_min_mv + sat_m5_mv - abs(sat_min_mv - sat_m5_mv))/2
+let sat_min_mv = (sat_min_mv + sat_m6_mv - abs(sat_min_mv - sat_m6_mv))/2
+let sat_min_mv = (sat_min_mv + sat_m7_mv - abs(sat_min_mv - sat_m7_mv))/2
+let sat_min_mv = (sat_min_mv + sat_m8_mv - abs(sat_min_mv - sat_m8_mv))/2
+let sat_min_mv = (sat_min_mv + sat_m9_mv - abs(sat_min_mv - sat_m9_mv))/2
+let sat_min_mv = (sat_min_mv + sat_m10_mv - abs(sat_min_mv - sat_m10_mv))/2
+print sat_m1_mv sat_m2_mv sat_m3_mv sat_m4_mv sat_m5_mv sat_m6_mv sat_m7_mv sat_m8_mv sat_m9_mv sat_m10_mv sat_min_mv
+
+* lowest gain of the three points
+let gain_zero_db = ac2.gain_db
+let gain_pos_db = {$plot_pos_ac}.gain_pos_db
+let gain_neg_db = {$plot_neg_ac}.gain_neg_db
+if gain_zero_db < -900 | gain_pos_db < -900 | gain_neg_db < -900
+  echo "error: gain not read at every point"
+  quit 1
+end
+let gain_db = gain_zero_db
+let gain_db = (gain_db + gain_pos_db - abs(gain_db - gain_pos_db))/2
+let gain_db = (gain_db + gain_neg_db - abs(gain_db - gain_neg_db))/2
+print gain_zero_db gain_pos_db gain_neg_db
+
 * print the figures
-let gain_db = ac2.gain_db
 let beta = ac2.beta
 let ugf_mhz = ac2.ugf_mhz
 let pm_diff_deg = ac2.pm_diff_deg
+let pm_cm_deg = ac4.pm_cm_deg
+let cm_loop_gain_db = ac4.cm_loop_gain_db
+let fc_cm_mhz = ac4.fc_cm_mhz
 let fc_dm_mhz = ac2.fc_dm_mhz
 let tau_ns = ac2.tau_ns
 let gm1_ms = op1.gm1_ms
@@ -295,6 +423,6 @@ let ota_supply_ua = op1.ota_supply_ua
 let bias_supply_ua = op1.bias_supply_ua
 let bias_total_ua = op1.bias_total_ua
 print gain_db pm_diff_deg pm_cm_deg beta ugf_mhz fc_dm_mhz tau_ns
-print fc_cm_mhz t_cm_peak_db gm1_ms ota_supply_ua bias_supply_ua bias_total_ua
+print fc_cm_mhz cm_loop_gain_db gm1_ms ota_supply_ua bias_supply_ua bias_total_ua
 .endc
 .end

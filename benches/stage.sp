@@ -3,8 +3,10 @@ Oropipe stage testbench
 .include benches/stage_bench.sp
 
 * staircase input, differential volts, one code a cycle
-.param c1=0 c2=1.0 c3=0.2505 c4=0.22 c5=0.2495 c6=0.28 c7=0.2495 c8=0.2505 c9=-1.0
-.param c10=-0.2505 c11=-0.22 c12=-0.2495 c13=-0.28 c14=-0.2495 c15=-0.2505 c16=0.5 c17=-0.5
+* Codes sit 2, 8 and 16 mV either side of both nominal thresholds, so each comparator decides
+* both ways near its trip point and the late decision path runs. Reads cover c2 to c17.
+.param c1=0 c2=1.0 c3=0.252 c4=0.248 c5=0.258 c6=0.242 c7=0.266 c8=0.234 c9=-1.0
+.param c10=-0.252 c11=-0.248 c12=-0.258 c13=-0.242 c14=-0.266 c15=-0.234 c16=0.5 c17=0
 vsigp sigp 0 pwl(0 {vcm}
 + {1*tper+tin} {vcm+c1/2} {1*tper+tin+tedge} {vcm+c2/2} {2*tper+tin} {vcm+c2/2} {2*tper+tin+tedge} {vcm+c3/2}
 + {3*tper+tin} {vcm+c3/2} {3*tper+tin+tedge} {vcm+c4/2} {4*tper+tin} {vcm+c4/2} {4*tper+tin+tedge} {vcm+c5/2}

@@ -84,7 +84,7 @@ if time[length(time)-1] < 0.999*tstop
 end
 
 * write the residue and phase signals
-wrdata stage_signals.txt v(vdd) v(vddd) v(p1) v(p2) v(vinp) v(vinn) v(voutp) v(voutn) v(refp) v(refn) v(d1) v(d0) v(xdut.p1e) v(xdut.p1d) v(xdut.p2e) v(xdut.p2d) v(xdut.p1r) v(xdut.enp) v(xdut.enz) v(xdut.enn) v(xload.p1e) i(vvdd) i(vvddd) i(vbsup) i(vrefp) i(vrefn) i(vvcmo) i(vvcmi) i(vp1) i(vp2) i(vrange)
+wrdata stage_signals.txt v(vdd) v(vddd) v(p1) v(p2) v(sigp) v(sign) v(voutp) v(voutn) v(refp) v(refn) v(vcmo) v(d1) v(d0) v(xdut.p1e) v(xdut.p2e) v(xload.p1e) v(xload.p1d) v(xload.p2d) v(xload.csp) v(xload.csn) v(xload.sump) v(xload.sumn) v(xdut.p1d) v(xdut.p2d) v(xdut.p1r) v(xdut.enp) v(xdut.enz) v(xdut.enn) v(xdut.cclk) v(xdut.qhi) v(xdut.qlo) v(vcmi) v(ibias) v(p1_src) v(p2_src) v(range_src) i(vvdd) i(vvddd) i(vbsup) i(vrefp) i(vrefn) i(vvcmo) i(vvcmi) i(vp1) i(vp2) i(vrange)
 
 * write every node on a coarse grid for the device voltages
 if nodedump > 0

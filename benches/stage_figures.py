@@ -10,6 +10,13 @@ MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 WARMUP_READS = 2
 TAU_MIN_STEP = 0.3
 TAU_FLOOR = 50e-6
+READ_LEVEL = 0.9
+READ_WINDOW = 0.1e-9
+THRESHOLD = 0.25
+NEAR_THRESHOLD = 0.02
+DEVICE_RATING = 3.3
+RATING_MARGIN = 0.01
+STEADY_TIME = 1e-9
 
 
 class BenchError(Exception):
@@ -71,26 +78,104 @@ def worst(values):
     return float(values[np.argmax(np.abs(values))])
 
 
+def window_mean(time, value, start, stop, points=21):
+    """Mean of value between start and stop, from a uniform grid of interpolated points."""
+    if start < time[0] or stop > time[-1]:
+        raise BenchError(f"window {start * 1e9:.2f} to {stop * 1e9:.2f} ns is outside the run")
+    return float(np.mean(np.interp(np.linspace(start, stop, points), time, value)))
+
+
 def residues(signals, vddd, warmup=WARMUP_READS):
-    """Per-cycle residue records read at the fall of the next stage's p1e."""
+    """Per-cycle residue records, read settled just before the next stage's p1e starts to fall.
+
+    Vin is taken at the source, behind its 50 ohm, so that kickback and sampling errors count.
+    Vout is the mean over the 0.1 ns before the load's p1e passes 90 % of the supply on its
+    fall, and Vref is read at the pins at that instant.
+    """
     time = signals["time"]
-    reads = crossings(time, signals["v(xload.p1e)"], vddd_or_half(signals), rising=False)
-    samples = crossings(time, signals["v(xdut.p1e)"], vddd_or_half(signals), rising=False)
+    vdd = float(np.median(signals["v(vdd)"]))
+    reads = crossings(time, signals["v(xload.p1e)"], READ_LEVEL * vdd, rising=False)
+    samples = crossings(time, signals["v(xdut.p1e)"], vdd / 2, rising=False)
+    source = signals["v(sigp)"] - signals["v(sign)"]
+    output = signals["v(voutp)"] - signals["v(voutn)"]
+    common = 0.5 * (signals["v(voutp)"] + signals["v(voutn)"]) - signals["v(vcmo)"]
     records = []
     for read in reads[warmup:]:
         earlier = samples[samples < read]
         if earlier.size == 0:
             raise BenchError(f"no sampling edge before the read at {read * 1e9:.2f} ns")
         sample = earlier[-1]
-        vin = at(time, signals["v(vinp)"] - signals["v(vinn)"], sample)
+        vin = at(time, source, sample)
         vref = at(time, signals["v(refp)"] - signals["v(refn)"], read)
-        vout = at(time, signals["v(voutp)"] - signals["v(voutn)"], read)
+        vout = window_mean(time, output, read - READ_WINDOW, read)
         code = decision(at(time, signals["v(d1)"], read), at(time, signals["v(d0)"], read), vddd)
         records.append({"sample": sample, "read": read, "vin": vin, "vref": vref, "vout": vout,
-                        "code": code, "error": vout - (2 * vin - code * vref)})
+                        "code": code, "error": vout - (2 * vin - code * vref),
+                        "common": window_mean(time, common, read - READ_WINDOW, read)})
     if not records:
         raise BenchError("no residue was read")
     return records
+
+
+def held_residues(signals, records):
+    """Residue error as the next stage holds it, between its bottom plates opening and its p2d."""
+    time = signals["time"]
+    half = vddd_or_half(signals)
+    opens = crossings(time, signals["v(xload.p1d)"], half, rising=False)
+    closes = crossings(time, signals["v(xload.p2d)"], half, rising=True)
+    held = (signals["v(xload.csp)"] - signals["v(xload.sump)"]) - (signals["v(xload.csn)"] - signals["v(xload.sumn)"])
+    errors = []
+    for record in records:
+        start = opens[opens > record["read"]]
+        if start.size == 0:
+            continue
+        stop = closes[closes > start[0]]
+        if stop.size == 0:
+            continue
+        value = at(time, held, 0.5 * (start[0] + stop[0]))
+        errors.append(value - (2 * record["vin"] - record["code"] * record["vref"]))
+    if not errors:
+        raise BenchError("the next stage never held a residue")
+    return errors
+
+
+def decisions(signals, records):
+    """Decisions seen within 20 mV of each threshold, and the latest comparator decision in s."""
+    seen = {(1, 0): 0, (1, 1): 0, (-1, 0): 0, (-1, -1): 0}
+    for record in records:
+        for side in (1, -1):
+            if abs(record["vin"] - side * THRESHOLD) <= NEAR_THRESHOLD and (side, record["code"]) in seen:
+                seen[(side, record["code"])] += 1
+    time = signals["time"]
+    half = vddd_or_half(signals)
+    clocks = crossings(time, signals["v(xdut.cclk)"], half, rising=True)
+    latest = None
+    for name in ("v(xdut.qhi)", "v(xdut.qlo)"):
+        for edge in crossings(time, signals[name], half, rising=True):
+            earlier = clocks[clocks < edge]
+            if earlier.size:
+                delay = float(edge - earlier[-1])
+                latest = delay if latest is None else max(latest, delay)
+    return seen, latest
+
+
+def wrong_way(signals, records):
+    """Largest swing in V of the output away from its target after p2e rises."""
+    time = signals["time"]
+    rises = crossings(time, signals["v(xdut.p2e)"], vddd_or_half(signals), rising=True)
+    output = signals["v(voutp)"] - signals["v(voutn)"]
+    largest = 0.0
+    for record in records:
+        start = rises[rises < record["read"]]
+        if start.size == 0:
+            continue
+        window = (time >= start[-1]) & (time <= record["read"])
+        begin = at(time, output, start[-1])
+        direction = np.sign(record["vout"] - begin)
+        if direction == 0 or not np.any(window):
+            continue
+        largest = max(largest, float(np.max(-direction * (output[window] - begin))))
+    return largest
 
 
 def vddd_or_half(signals):
@@ -152,20 +237,45 @@ def average(time, value, start, stop):
     return float(np.trapezoid(value[window], time[window]) / (time[window][-1] - time[window][0]))
 
 
+def p1_output_peak(signals):
+    """Largest |differential output| in V from the fall of p2d to the rise of the output reset."""
+    time = signals["time"]
+    half = vddd_or_half(signals)
+    opens = crossings(time, signals["v(xdut.p2d)"], half, rising=False)
+    resets = crossings(time, signals["v(xdut.p1r)"], half, rising=True)
+    output = np.abs(signals["v(voutp)"] - signals["v(voutn)"])
+    peak = None
+    for start in opens:
+        stop = resets[resets > start]
+        if stop.size == 0:
+            continue
+        window = (time >= start) & (time <= stop[0])
+        if np.any(window):
+            peak = max(peak or 0.0, float(np.max(output[window])))
+    if peak is None:
+        raise BenchError("no output reset after an amplify phase")
+    return peak
+
+
 def power(signals, records, vdd, vddd):
-    """Stage power in mW: both supplies, the bias current and each pin's current at vdd."""
+    """Stage power in mW, every supply and pin at its own voltage, clock charge included."""
     time = signals["time"]
     start, stop = records[0]["read"], records[-1]["read"]
+
+    def drawn(voltage, current):
+        return abs(average(time, -voltage * current, start, stop)) * 1e3
+
     parts = {
-        "power_vdd_mw": -vdd * average(time, signals["i(vvdd)"], start, stop),
-        "power_vddd_mw": -vddd * average(time, signals["i(vvddd)"], start, stop),
-        "power_bias_mw": -vdd * average(time, signals["i(vbsup)"], start, stop),
+        "power_vdd_mw": drawn(signals["v(vdd)"], signals["i(vvdd)"]),
+        "power_vddd_mw": drawn(signals["v(vddd)"], signals["i(vvddd)"]),
+        "power_ibias_mw": drawn(signals["v(ibias)"], signals["i(vbsup)"]),
+        "power_refp_mw": drawn(signals["v(refp)"], signals["i(vrefp)"]),
+        "power_refn_mw": drawn(signals["v(refn)"], signals["i(vrefn)"]),
+        "power_vcmo_mw": drawn(signals["v(vcmo)"], signals["i(vvcmo)"]),
+        "power_vcmi_mw": drawn(signals["v(vcmi)"], signals["i(vvcmi)"]),
+        "power_clocks_mw": drawn(signals["v(p1_src)"], signals["i(vp1)"])
+        + drawn(signals["v(p2_src)"], signals["i(vp2)"]) + drawn(signals["v(range_src)"], signals["i(vrange)"]),
     }
-    pins = 0.0
-    for name in ("i(vrefp)", "i(vrefn)", "i(vvcmo)", "i(vvcmi)", "i(vp1)", "i(vp2)", "i(vrange)"):
-        pins += vdd * abs(average(time, signals[name], start, stop))
-    parts["power_pins_mw"] = pins
-    parts = {name: value * 1e3 for name, value in parts.items()}
     parts["power_mw"] = sum(parts.values())
     return parts
 
@@ -274,11 +384,22 @@ def devices(netlist_paths, top):
     return found
 
 
+def steady(time, value, span=STEADY_TIME):
+    """Largest level that value holds for a whole span, so edge overshoot does not count."""
+    step = float(np.median(np.diff(time)))
+    width = max(1, int(round(span / step)))
+    if value.size < width:
+        raise BenchError("node dump is shorter than the steady-state span")
+    windows = np.lib.stride_tricks.sliding_window_view(value, width)
+    return float(np.max(np.min(windows, axis=1)))
+
+
 def device_voltages(nodes, mosfets):
-    """Largest |VDS| and gate-to-diffusion |VGS| over the run, with the devices that set them."""
+    """Largest |VDS| and gate-to-diffusion |VGS| over the run, with the devices that set them,
+    and the devices whose steady-state voltages exceed the rating."""
     def voltage(net):
         if net == "0":
-            return 0.0
+            return np.zeros_like(nodes["time"])
         for name in (net, f"v({net})"):
             if name in nodes:
                 return nodes[name]
@@ -286,26 +407,37 @@ def device_voltages(nodes, mosfets):
 
     vds = (0.0, "")
     vgs = (0.0, "")
+    over = []
     for name, drain, gate, source in mosfets:
         vd, vg, vs = voltage(drain), voltage(gate), voltage(source)
         drain_source = float(np.max(np.abs(vd - vs)))
         gate_diffusion = float(max(np.max(np.abs(vg - vs)), np.max(np.abs(vg - vd))))
         vds = max(vds, (drain_source, name))
         vgs = max(vgs, (gate_diffusion, name))
-    return vds, vgs
+        time = nodes["time"]
+        held_vds = steady(time, np.abs(vd - vs))
+        held_vgs = max(steady(time, np.abs(vg - vs)), steady(time, np.abs(vg - vd)))
+        # A gate left a few mV above the rail by an edge is no steady overvoltage.
+        if max(held_vds, held_vgs) > DEVICE_RATING + RATING_MARGIN:
+            over.append((name, held_vds, held_vgs))
+    return vds, vgs, over
 
 
-SIGNALS = ("time", "v(vdd)", "v(vddd)", "v(p1)", "v(p2)", "v(vinp)", "v(vinn)", "v(voutp)", "v(voutn)",
-           "v(refp)", "v(refn)", "v(d1)", "v(d0)", "v(xdut.p1e)", "v(xdut.p1d)", "v(xdut.p2e)",
-           "v(xdut.p2d)", "v(xdut.p1r)", "v(xdut.enp)", "v(xdut.enz)", "v(xdut.enn)", "v(xload.p1e)",
-           "i(vvdd)", "i(vvddd)", "i(vbsup)", "i(vrefp)", "i(vrefn)", "i(vvcmo)", "i(vvcmi)",
-           "i(vp1)", "i(vp2)", "i(vrange)")
+SIGNALS = ("time", "v(vdd)", "v(vddd)", "v(p1)", "v(p2)", "v(sigp)", "v(sign)", "v(voutp)", "v(voutn)",
+           "v(refp)", "v(refn)", "v(vcmo)", "v(d1)", "v(d0)", "v(xdut.p1e)", "v(xdut.p2e)",
+           "v(xload.p1e)", "v(xload.p1d)", "v(xload.p2d)", "v(xload.csp)", "v(xload.csn)",
+           "v(xload.sump)", "v(xload.sumn)")
+FULL_SIGNALS = SIGNALS + (
+    "v(xdut.p1d)", "v(xdut.p2d)", "v(xdut.p1r)", "v(xdut.enp)", "v(xdut.enz)", "v(xdut.enn)",
+    "v(xdut.cclk)", "v(xdut.qhi)", "v(xdut.qlo)", "v(vcmi)", "v(ibias)", "v(p1_src)", "v(p2_src)",
+    "v(range_src)", "i(vvdd)", "i(vvddd)", "i(vbsup)", "i(vrefp)", "i(vrefn)", "i(vvcmo)",
+    "i(vvcmi)", "i(vp1)", "i(vp2)", "i(vrange)")
 
 
 def figures(folder, residue_only=False):
     """Every figure of one stage run in print order, or the residue figures alone."""
     print(f"stage_figures: reading {folder}", file=sys.stderr)
-    signals = read_table(os.path.join(folder, "stage_signals.txt"), SIGNALS)
+    signals = read_table(os.path.join(folder, "stage_signals.txt"), SIGNALS if residue_only else FULL_SIGNALS)
     vdd = float(np.median(signals["v(vdd)"]))
     vddd = float(np.median(signals["v(vddd)"]))
     out = {}
@@ -314,24 +446,51 @@ def figures(folder, residue_only=False):
     records = residues(signals, vddd)
     for index, record in enumerate(records):
         print(f"stage_figures: read {index} at {record['read'] * 1e9:8.2f} ns vin {record['vin']:+.4f} V "
-              f"D {record['code']:+d} vout {record['vout']:+.4f} V error {record['error'] * 1e3:+.3f} mV",
-              file=sys.stderr)
+              f"D {record['code']:+d} vout {record['vout']:+.4f} V error {record['error'] * 1e3:+.3f} mV "
+              f"cm {record['common'] * 1e3:+.1f} mV", file=sys.stderr)
     out["residue_err_mv"] = abs(worst([record["error"] for record in records])) * 1e3
+    out["residue_lin_mv"] = linearity(records) * 1e3
+    out["residue_held_mv"] = abs(worst(held_residues(signals, records))) * 1e3
+    out["out_cm_err_mv"] = abs(worst([record["common"] for record in records])) * 1e3
     out["codes_read"] = len(records)
     out["held_code_errors"] = held_code_errors(signals, records, vddd)
     if residue_only:
         return out
+    seen, latest = decisions(signals, records)
+    for (side, code), count in seen.items():
+        print(f"stage_figures: threshold {side * THRESHOLD:+.2f} V, D {code:+d} seen {count} times",
+              file=sys.stderr)
+    out["decisions_missing"] = sum(count == 0 for count in seen.values())
+    if latest is not None:
+        out["latest_decision_ns"] = latest * 1e9
+    out["wrong_way_v"] = wrong_way(signals, records)
+    out["p1_output_peak_v"] = p1_output_peak(signals)
     out["tau_ns"] = settling_tau(signals, records, out["p2_width_ns"] * 1e-9) * 1e9
     out["ref_overlap_ns"] = reference_overlap(signals)
     out.update(power(signals, records, vdd, vddd))
     nodes = read_table(os.path.join(folder, "stage_nodes.txt"))
     mosfets = devices([os.path.join(folder, "run.sp"), os.path.join(folder, "cells.spice")], "xdut")
-    (vds, vds_device), (vgs, vgs_device) = device_voltages(nodes, mosfets)
+    (vds, vds_device), (vgs, vgs_device), over = device_voltages(nodes, mosfets)
     print(f"stage_figures: {len(mosfets)} devices, largest VDS on {vds_device}, VGS on {vgs_device}",
           file=sys.stderr)
+    for name, drain_source, gate_diffusion in over:
+        print(f"stage_figures: steady above {DEVICE_RATING} V: {name} VDS {drain_source:.3f} V "
+              f"VGS {gate_diffusion:.3f} V", file=sys.stderr)
     out["vds_max_v"] = vds
     out["vgs_max_v"] = vgs
+    out["devices_above_rating"] = len(over)
     return out
+
+
+def linearity(records):
+    """Worst error of the D = +-1 reads after the error of the zero-input read is taken away."""
+    zero = [record["error"] for record in records if record["code"] == 0 and abs(record["vin"]) < 1e-3]
+    if not zero:
+        raise BenchError("no zero-input read with D = 0")
+    outer = [record["error"] - zero[-1] for record in records if record["code"] != 0]
+    if not outer:
+        raise BenchError("no read with D = +1 or -1")
+    return abs(worst(outer))
 
 
 def report(tool, compute):

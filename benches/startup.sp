@@ -6,18 +6,13 @@ Oropipe start-up testbench
 * switch is open. KLU runs this transient about a fifth faster than the default solver.
 .option rshunt=1e12 klu
 
-* The supplies ramp over 10 fast cycles with the clock of fs_msps running, and the run then
-* changes to the other range. The clock and RANGE change 5 ns into a 100 ns frame, where p1 is
-* high in both clocks, so the muxed phases have no runt pulse and the last old read is done.
-* The 40 MS/s run takes RANGE 1 to 0 and the 10 MS/s run takes it 0 to 1, which keeps each run
-* under 5 CPU minutes at tt. The windows hold 15 and 12 reads after the ramp and 5 and 6 after the
-* range edge. A settled run must last 4 reads, so a later start fails the bench rather than passing.
-.param tfast=25n tslow=100n tedge=150p vcm=1.65
-.param startfast={fs_msps > 20 ? 1 : 0}
-.param tstart={startfast ? tfast : tslow} tother={startfast ? tslow : tfast}
-.param tramp={10*tfast} nsupply={startfast ? 14 : 11} nrange={startfast ? 5 : 6}
-.param tswitch={100n*ceil((tramp + nsupply*tstart)/100n - 0.01) + 5n}
-.param tstop={tswitch + nrange*tother} tsave={tfast/250} tmax=0.5n
+* The supplies ramp over 250 ns with the clock of fs_msps running and RANGE at that rate, and the
+* run then watches 1 us at 40 MS/s (40 reads) or 1.2 us at 10 MS/s (12 reads). A settled run must
+* last 4 reads, so a later start fails the bench rather than passing.
+.param tper={1u/fs_msps} tedge=150p vcm=1.65 tramp=250n
+.param rangeon={fs_msps > 20 ? 1 : 0}
+.param twatch={fs_msps > 20 ? 1u : 1.2u}
+.param tstop={tramp + twatch} tsave={tper/250} tmax=0.5n
 .csparam tstop={tstop}
 .csparam tsave={tsave}
 .csparam tmax={tmax}
@@ -42,28 +37,23 @@ bvcmi vcmi_src 0 v = 1.40*v(ramp)
 rvcmi vcmi_src vcmi 10
 cvcmi vcmi 0 100p
 
-* fast and slow unit clocks, 48 % of the period high, and the range select
-vp1f p1f 0 pulse(0 1 1n {tedge} {tedge} {0.48*tfast-tedge} {tfast})
-vp2f p2f 0 pulse(0 1 {1n+0.5*tfast} {tedge} {tedge} {0.48*tfast-tedge} {tfast})
-vp1s p1s 0 pulse(0 1 1n {tedge} {tedge} {0.48*tslow-tedge} {tslow})
-vp2s p2s 0 pulse(0 1 {1n+0.5*tslow} {tedge} {tedge} {0.48*tslow-tedge} {tslow})
-vsel sel 0 pwl(0 {startfast} {tswitch} {startfast} {tswitch+tedge} {1-startfast})
-
-* phases and range on the ramping supply, through 50 ohm
-bp1 p1_src 0 v = {vdd}*v(ramp)*(v(sel)*v(p1f) + (1-v(sel))*v(p1s))
+* unit clocks, 48 % of the period high, phases and range on the ramping supply through 50 ohm
+vp1u p1u 0 pulse(0 1 1n {tedge} {tedge} {0.48*tper-tedge} {tper})
+vp2u p2u 0 pulse(0 1 {1n+0.5*tper} {tedge} {tedge} {0.48*tper-tedge} {tper})
+bp1 p1_src 0 v = {vdd}*v(ramp)*v(p1u)
 rp1 p1_src p1 50
-bp2 p2_src 0 v = {vdd}*v(ramp)*(v(sel)*v(p2f) + (1-v(sel))*v(p2s))
+bp2 p2_src 0 v = {vdd}*v(ramp)*v(p2u)
 rp2 p2_src p2 50
-brange range_src 0 v = {vdd}*v(ramp)*v(sel)
+brange range_src 0 v = {vdd*rangeon}*v(ramp)
 rrange range_src range 50
 
-* input held for 100 ns on a 1.37 MHz sine of 0.9 V differential peak
-* The sine is taken at time less a sawtooth of slope 1, so it steps once a frame, 69 ns in, where
-* both clocks are in p2. A moving input would show the 0.4 ns lag of the input switches as a
-* residue error of up to 6 mV, which is no settling error.
-vsaw saw 0 pulse(0 {100n-tedge} 69n {100n-tedge} {tedge} 0 100n)
-bsigp sigp 0 v = v(ramp)*({vcm} + 0.45*sin(2*pi*1.37e6*(time - v(saw))))
-bsign sign 0 v = v(ramp)*({vcm} - 0.45*sin(2*pi*1.37e6*(time - v(saw))))
+* input codes held for 100 ns each, full scale among them
+* The code steps 69 ns into each 100 ns frame, where the clock of either rate is in p2.
+vcode code 0 pwl(0 0 69n 0 {69n+tedge} 1.0 169n 1.0 {169n+tedge} -0.5 269n -0.5 {269n+tedge} 0.3
++ 369n 0.3 {369n+tedge} -1.0 469n -1.0 {469n+tedge} 0.5 569n 0.5 {569n+tedge} -0.3 669n -0.3 {669n+tedge} 0
++ 700n 0) r=0
+bsigp sigp 0 v = v(ramp)*({vcm} + 0.5*v(code))
+bsign sign 0 v = v(ramp)*({vcm} - 0.5*v(code))
 rsigp sigp vinp 50
 rsign sign vinn 50
 
@@ -88,10 +78,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save v(vdd) v(vddd) v(range) v(vinp) v(vinn) v(voutp) v(voutn) v(refp) v(refn) v(d1) v(d0)
+save v(vdd) v(vddd) v(range) v(sigp) v(sign) v(voutp) v(voutn) v(refp) v(refn) v(vcmo) v(d1) v(d0)
 + v(xdut.p1e) v(xdut.enp) v(xdut.enpb) v(xdut.enz) v(xdut.enzb) v(xdut.enn) v(xdut.ennb) v(xload.p1e)
++ v(xdut.vcmfb_ref) v(vcmo) v(xdut.csp) v(xdut.csn)
++ @n.xdut.xsampler.xmrpp.nsg13_hv_pmos[ids] @n.xdut.xsampler.xmrzpn.nsg13_hv_nmos[ids]
++ @n.xdut.xsampler.xmrzpp.nsg13_hv_pmos[ids] @n.xdut.xsampler.xmrnp.nsg13_hv_nmos[ids]
++ @n.xdut.xsampler.xmrpn.nsg13_hv_nmos[ids] @n.xdut.xsampler.xmrznn.nsg13_hv_nmos[ids]
++ @n.xdut.xsampler.xmrznp.nsg13_hv_pmos[ids] @n.xdut.xsampler.xmrnn.nsg13_hv_pmos[ids]
 
-* run the ramp and the range change
+* run the ramp
 tran $&tsave $&tstop 0 $&tmax
 if time[length(time)-1] < 0.999*tstop
   echo "startup: transient stopped early"
@@ -99,6 +94,6 @@ if time[length(time)-1] < 0.999*tstop
 end
 
 * write the signals for the settling count
-wrdata startup_signals.txt v(vdd) v(vddd) v(range) v(vinp) v(vinn) v(voutp) v(voutn) v(refp) v(refn) v(d1) v(d0) v(xdut.p1e) v(xdut.enp) v(xdut.enpb) v(xdut.enz) v(xdut.enzb) v(xdut.enn) v(xdut.ennb) v(xload.p1e)
+wrdata startup_signals.txt v(vdd) v(vddd) v(range) v(sigp) v(sign) v(voutp) v(voutn) v(refp) v(refn) v(vcmo) v(d1) v(d0) v(xdut.p1e) v(xdut.enp) v(xdut.enpb) v(xdut.enz) v(xdut.enzb) v(xdut.enn) v(xdut.ennb) v(xload.p1e) v(xdut.vcmfb_ref) v(xdut.csp) v(xdut.csn) @n.xdut.xsampler.xmrpp.nsg13_hv_pmos[ids] @n.xdut.xsampler.xmrzpn.nsg13_hv_nmos[ids] @n.xdut.xsampler.xmrzpp.nsg13_hv_pmos[ids] @n.xdut.xsampler.xmrnp.nsg13_hv_nmos[ids] @n.xdut.xsampler.xmrpn.nsg13_hv_nmos[ids] @n.xdut.xsampler.xmrznn.nsg13_hv_nmos[ids] @n.xdut.xsampler.xmrznp.nsg13_hv_pmos[ids] @n.xdut.xsampler.xmrnn.nsg13_hv_pmos[ids]
 .endc
 .end
