@@ -2,24 +2,19 @@
 
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-TABLES := $(wildcard xschem/src/*.txt)
-CELLS := $(notdir $(TABLES:.txt=))
-SCHEMATICS := $(CELLS:%=xschem/%.sch)
+CELLS := ota bias sampler caparray comparator ladder decode
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN := ota caparray
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-.PHONY: all schematics netlists typical test signoff pending clean
+.PHONY: all netlists layouts rules pictures typical test signoff pending crossings clean
 .DELETE_ON_ERROR:
 
-all: netlists
-
-schematics: $(SCHEMATICS)
+all: netlists layouts
 
 netlists: $(NETLISTS)
-
-# draw each schematic from its device table
-xschem/%.sch: xschem/src/%.txt xschem/draw.py
-	$(PYTHON) xschem/draw.py $< $@
 
 # netlist each schematic as a subcircuit
 build/xschem/%.spice: xschem/%.sch
@@ -28,16 +23,31 @@ build/xschem/%.spice: xschem/%.sch
 	  --preinit 'set top_is_subckt 1' -o $(CURDIR)/build/xschem $(CURDIR)/$<
 	@test -s $@ && grep -q '^\.subckt $*' $@ || { echo "xschem gave no subcircuit for $*"; rm -f $@; exit 1; }
 
+# the decode takes its gate cells with it
+build/xschem/decode.spice: $(wildcard xschem/inv.s* xschem/nand2.s* xschem/nor2.s* xschem/tgate.s*)
+
+layouts: $(LAYOUTS)
+
+# draw each core from its KLayout script with the kit's PCells
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	GDS=$@ $(KLAYOUT) -zz -r $<
+
+# measure latch-up and wide-line spacing on the drawn cores
+rules: $(LAYOUTS)
+	$(PYTHON) tools/rules.py $(LAYOUTS)
+
 # run the whole stage at typical
-typical: netlists
+typical: netlists layouts
 	signoff sim signoff/oropipe.toml stage --corner tt
 
-test: netlists
+test: netlists layouts
 	$(PYTHON) -m unittest discover -s tests -v
+	$(MAKE) --no-print-directory rules
 	$(MAKE) signoff
 
-signoff: netlists
-	@status=0; for config in signoff/oropipe.toml; do \
+signoff: netlists layouts
+	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
@@ -46,3 +56,12 @@ pending:
 
 clean:
 	rm -rf build
+
+# pictures of the drawn cores for the documents
+pictures: $(LAYOUTS)
+	$(KLAYOUT) -zz -r layout/render.py
+
+# run each block's shortest bench once at the crossings of the ranges (outside CI)
+crossings: netlists layouts
+	@mkdir -p build
+	signoff run crossings/crossings.toml 2>&1 | tee build/crossings.log

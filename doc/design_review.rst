@@ -122,3 +122,139 @@ the upper threshold at ff_hot from one `signoff sim` run with 30 samples.
        comparators. The correction logic captures d1 d0 on the rise of p1.
      - stage (row held_code, read in the middle of p1), decode testbench
      - held code errors 0 in both
+
+Review of the first cut
+-----------------------
+
+The first transistor-level stage was reviewed against the plan, and the plan was then reviewed
+again (P1 to P5). Each finding below has its failing case, its fix and the run that now covers it.
+Unless a row says otherwise, the last column is what `signoff run signoff/oropipe.toml` printed in
+the CI run recorded in the README, with the OTA and the capacitor array extracted (capacitance
+only) and every other block on its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 14 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+     - Printed
+   * - C1
+     - The OTA gain was read at zero output only. At +1 V differential it was 54.9 dB at ff_hot,
+       with the pmos cascode in triode.
+     - high
+     - gain_db is the lowest gain at output offsets 0 and +-0.5 V per side, every OTA device
+       keeps 50 mV of saturation margin at full swing, and the cascode biases track the tail and
+       the swing.
+     - ota_ac and signoff/ota.toml, every corner and range
+     - gain 61.2 dB at worst (ff_hot, 40 MS/s, extracted), least saturation margin 52 mV over the swing; the drawn OTA alone 61.2 dB (signoff/ota.toml)
+   * - C2
+     - The residue was read on switching edges.
+     - medium
+     - Vin at the source behind 50 ohm, Vout averaged over the 0.1 ns before the load's p1e
+       falls, Vref at the pins, residue_held_mv printed. The figure script's tests put a glitch on
+       both edges.
+     - stage, every corner and range; tests/test_stage_figures.py
+     - residue error 0.89 to 2.75 mV (ss_hot, 40 MS/s) against 3.906 mV; the residue as the next stage holds it, its own sampling error included, is off by up to 8.0 mV (residue_held_mv, printed, no row)
+   * - C3
+     - The stage never crossed a threshold.
+     - medium
+     - Codes at the nominal thresholds +-2, +-8 and +-16 mV, own row both_decisions.
+     - stage, every corner and range
+     - both_decisions 0 at every corner and range; latest decision 0.50 to 0.91 ns after the clock (ss_hot, 40 MS/s)
+   * - C4
+     - The comparator bench sat off the stage's tap common mode, and the upper threshold read
+       65.6 mV at ff_hot with 30 samples.
+     - medium
+     - The bench clocks the comparators through the stage's phase buffers and loads them with the
+       stage's sampler and array. Input devices in unit instances, kickback cancelled, taps
+       decoupled. Own rows at ss_cold, ss_hot and ff_hot with the same 30 samples, and nominal
+       rows at 10 MS/s.
+     - comparator, 30 samples at each corner
+     - tt, 30 samples: upper -25.7 to +35.2 mV, lower -31.7 to +18.2 mV; the corner rows were still running when this table was written (ff_hot in a helper run of the same testbench at 40 MS/s: -12.2 to +20.3 mV and -37.8 to +26.7 mV)
+   * - C5
+     - The OTA offset is not stored, so 18 of 30 samples put the residue more than 3.906 mV off.
+     - high
+     - Input devices split into their drawn unit instances. Own row residue_linearity removes each
+       sample's zero-input error. Offset storage is not built, and residue_offset stays listed.
+     - offset, 30 samples at tt
+     - residue_linearity 1.72 mV at worst over 30 samples; residue_offset 14.95 mV at worst, 19 of 30 samples above 3.906 mV (listed)
+   * - C6
+     - The start-up window closed before the bias settled, and no full-scale code was read.
+     - medium
+     - Each range ramps at its own rate, a full-scale code is in the staircase, vcmfb_ref and the
+       output common mode are saved. A cascode start-up device holds vbnc up until ready.
+     - startup, every corner and range
+     - startup 2 to 11 cycles (ss_hot, 40 MS/s) against 32; output CM at the last read of the 10 MS/s ramp up to 82 mV while vcmfb_ref settles (listed)
+   * - C7
+     - Two references conducted together during power-up at ss_hot.
+     - medium
+     - ready from the bias (supply and bias-current detectors) gates every reference enable, and
+       the start-up bench counts current between two reference pins through one plate.
+     - startup, every corner and range
+     - one_reference 0 at every corner and range, through-current between reference pins below 1 nA
+   * - C8
+     - Cf flipped 0.25 ns before the reference enables, the output swung 0.41 V the wrong way,
+       and the output CM settled 22 mV off.
+     - medium
+     - The flip and the enables leave one decode edge, once both comparators have flagged a
+       decision or a timer has run out. The CMFB node reset opens on p1, ahead of the top plates,
+       with a charge dummy. Own row output_cm.
+     - stage and ota_ac, every corner and range
+     - wrong-way swing 0.25 to 0.42 V (target 0.1 V, open); output CM error 1.2 to 4.5 mV; CM loop gain 18.7 to 21.2 dB (target 30 dB, open)
+   * - C9
+     - Edge overshoot took device voltages to 3.70 V at tt and 4.02 V at ff_hot.
+     - medium
+     - The comparator's set latch and the decode stacks were redrawn. Each device above 3.31 V for
+       a nanosecond is listed by name.
+     - stage, every corner
+     - vds_max 3.34 to 3.99 V and vgs_max 3.55 to 4.22 V (ff_hot at 3.6 V the highest); 5 devices above 3.31 V at ss_hot and 40 MS/s, 279 at ff_hot where the supply is 3.6 V; early-p1 output peak 1.16 to 1.44 V (open)
+   * - C10
+     - Power was read without the pins' own voltages.
+     - low
+     - Every supply and pin counted at its own voltage, the clock charge included, and the
+       breakdown printed.
+     - stage, tt
+     - 2.82 mW at 40 MS/s (vdd 2.729, refp 0.041, refn 0.022, clocks 0.015, vcmo 0.004, ibias 0.008 mW) and 0.79 mW at 10 MS/s
+   * - C11
+     - The schematics were generated from tables.
+     - medium
+     - Every leaf drawn by hand in xschem, the decode from its own gate cells. Each new netlist was
+       matched against the generated one with netgen before any size changed.
+     - netgen, every leaf (doc/netgen)
+     - Circuits match uniquely, all seven leaves
+   * - P1
+     - The ready gate alone cannot keep the references apart while the supply ramps.
+     - high
+     - References, vcmo, vcmi and the input common mode ramp with vdd in the start-up bench, and
+       one_reference counts plate currents as well as enable overlaps.
+     - startup, every corner and range
+     - one_reference 0 at every corner and range with the supplies ramped together
+   * - P2
+     - The flip could lead the references by 0.7 ns.
+     - medium
+     - One decode edge for both, no later than 1.0 ns after p2 where the corner allows it.
+     - stage (wrong_way_v), decode testbench
+     - flip and references within 0.05 ns of each other (decode testbench); wrong-way swing still 0.25 to 0.42 V
+   * - P3
+     - The start-up row could not judge RANGE edges.
+     - medium
+     - range_step changes RANGE and the clock together at a p1 boundary, with its own row.
+     - range_step, every corner
+     - range_step 1 cycle at tt and ss_cold, 2 at ss_hot, against 16; ff_hot was still running when this table was written
+   * - P4
+     - The CI budget did not close, and its fallback hid the one known miss.
+     - medium
+     - Short offset staircase, short start-up windows, faults aimed at short benches, comparator
+       corner rows kept in CI.
+     - the whole CI run
+     - the CI run was still running 53 minutes after it started, past the 30-minute aim; the start-up bench on the extracted OTA takes about 20 CPU minutes a run
+   * - P5
+     - d1 d0 could be cleared at the edge that captures them.
+     - medium
+     - The hold latch (transparent in p2e, opaque through p1) is named in the decode schematic.
+     - stage, held_code at every corner and range
+     - held_code 0 at every corner and range
