@@ -117,6 +117,17 @@ def residues(signals, vddd, warmup=WARMUP_READS):
     return records
 
 
+def middle_after(starts, ends, instant):
+    """Middle of the first window that starts after instant and ends at the next end, or None."""
+    start = starts[starts > instant]
+    if start.size == 0:
+        return None
+    end = ends[ends > start[0]]
+    if end.size == 0:
+        return None
+    return 0.5 * (start[0] + end[0])
+
+
 def held_residues(signals, records):
     """Residue error as the next stage holds it, between its bottom plates opening and its p2d."""
     time = signals["time"]
@@ -126,13 +137,10 @@ def held_residues(signals, records):
     held = (signals["v(xload.csp)"] - signals["v(xload.sump)"]) - (signals["v(xload.csn)"] - signals["v(xload.sumn)"])
     errors = []
     for record in records:
-        start = opens[opens > record["read"]]
-        if start.size == 0:
+        middle = middle_after(opens, closes, record["read"])
+        if middle is None:
             continue
-        stop = closes[closes > start[0]]
-        if stop.size == 0:
-            continue
-        value = at(time, held, 0.5 * (start[0] + stop[0]))
+        value = at(time, held, middle)
         errors.append(value - (2 * record["vin"] - record["code"] * record["vref"]))
     if not errors:
         raise BenchError("the next stage never held a residue")
@@ -190,13 +198,9 @@ def held_code_errors(signals, records, vddd):
     falls = crossings(time, signals["v(xdut.p1e)"], vddd_or_half(signals), rising=False)
     errors = 0
     for record in records:
-        start = rises[rises > record["read"]]
-        if start.size == 0:
+        middle = middle_after(rises, falls, record["read"])
+        if middle is None:
             continue
-        end = falls[falls > start[0]]
-        if end.size == 0:
-            continue
-        middle = 0.5 * (start[0] + end[0])
         held = decision(at(time, signals["v(d1)"], middle), at(time, signals["v(d0)"], middle), vddd)
         errors += held != record["code"]
     return errors
