@@ -174,7 +174,7 @@ only) and every other block on its schematic.
        decoupled. Own rows at ss_cold, ss_hot and ff_hot with the same 30 samples, and nominal
        rows at 10 MS/s.
      - comparator, 30 samples at each corner
-     - tt, 30 samples: upper -25.7 to +35.2 mV, lower -31.7 to +18.2 mV; the corner rows were still running when this table was written (ff_hot in a helper run of the same testbench at 40 MS/s: -12.2 to +20.3 mV and -37.8 to +26.7 mV)
+     - 30 samples at 40 MS/s, mean +-3 sigma: upper -25.7 to +35.2 mV at tt, -24.4 to +34.4 at ss_cold, -26.6 to +33.8 at ss_hot, -26.8 to +36.3 at ff_hot; lower -31.7 to +18.2 mV at tt, -31.3 to +17.2, -30.8 to +19.6 and -33.3 to +19.6; nominal at 10 MS/s +-5.3 to +-6.6 mV at every corner
    * - C5
      - The OTA offset is not stored, so 18 of 30 samples put the residue more than 3.906 mV off.
      - high
@@ -244,14 +244,14 @@ only) and every other block on its schematic.
      - medium
      - range_step changes RANGE and the clock together at a p1 boundary, with its own row.
      - range_step, every corner
-     - range_step 1 cycle at tt and ss_cold, 2 at ss_hot, against 16; ff_hot was still running when this table was written
+     - range_step 1 cycle at tt, ss_cold and ff_hot, 2 at ss_hot, against 16
    * - P4
      - The CI budget did not close, and its fallback hid the one known miss.
      - medium
      - Short offset staircase, short start-up windows, faults aimed at short benches, comparator
        corner rows kept in CI.
      - the whole CI run
-     - the CI run was still running 53 minutes after it started, past the 30-minute aim; the start-up bench on the extracted OTA takes about 20 CPU minutes a run
+     - 544 CPU minutes and 69 minutes of wall time on 8 cores, against the aim of 240 and 30 (missed); the start-up bench on the extracted OTA takes about 20 CPU minutes a run and the stage bench 7
    * - P5
      - d1 d0 could be cleared at the edge that captures them.
      - medium

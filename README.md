@@ -57,47 +57,75 @@ with the clock at a p1 boundary. The stage recovers within the range_recovery ro
 ## Results
 
 Every figure below comes from one CI run of this version (.ci/run on a clean clone with an empty
-HOME, which runs `make test` and with it `signoff run` on each configuration in signoff/), read
-from the run folders of its `signoff run signoff/oropipe.toml`. In that configuration the OTA and
-the Cs/Cf array are simulated extracted (capacitance only) and every other block from its
-schematic. Limits are the specification's, and the power rows are judged at tt only.
+HOME, which runs `make test` and with it `signoff run` on each configuration in signoff/). The
+tables were printed by tools/results_table.py from that run's build/signoff/*/spec/values.csv and
+are pasted here unchanged. Limits are the specification's; the power rows are judged at tt only.
+Each figure carries the netlist it was simulated on: `x` the drawn block's extracted layout
+(capacitance only), `sx` the whole stage with the OTA and the Cs/Cf array extracted and every other
+block from its schematic (signoff itself labels such a run 'schematic', because some cells are).
+A row with mismatch samples shows its worst sample, and a 3-sigma row its span, mean - 3 sigma to
+mean + 3 sigma. The comparator rows with samples (threshold_hi, threshold_lo and their _corners
+rows) run at 40 MS/s; range_recovery steps 40 to 10 to 40 MS/s; sampler_ron is a DC sweep.
 
-| row | limit | tt 40 | tt 10 | ss_cold 40 | ss_cold 10 | ss_hot 40 | ss_hot 10 | ff_hot 40 | ff_hot 10 |
-|---|---|---|---|---|---|---|---|---|---|
-| residue error (mV) | <= 3.906 | 1.36 | 1.06 | 1.19 | 0.89 | 2.75 | 0.92 | 1.48 | 1.00 |
-| output CM error (mV) | <= 10 | 2.3 | 2.8 | 2.9 | 1.8 | 4.5 | 1.2 | 2.4 | 3.9 |
-| power (mW) | <= 3.2 and <= 1.0 at tt | 2.82 | 0.79 | 2.33 | 0.66 | 2.39 | 0.67 | 3.39 | 0.96 |
-| both decisions, sides missing | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| held code errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| OTA gain over the swing (dB) | >= 60 | 66.8 | 71.6 | 68.7 | 72.8 | 65.3 | 71.2 | 61.2 | 67.2 |
-| phase margin, differential (deg) | >= 60 | 75.1 | 78.3 | 74.9 | 78.1 | 76.7 | 79.8 | 75.0 | 78.5 |
-| phase margin, CMFB (deg) | >= 60 | 91.3 | 90.6 | 90.7 | 89.7 | 91.9 | 90.8 | 92.2 | 91.5 |
-| input noise at 85 C, estimate (uV) | <= 250 | 140 | 135 | 137 | 131 | 137 | 131 | 146 | 123 |
-| start-up (cycles) | <= 32 | 4 | 4 | 10 | 4 | 11 | 4 | 2 | 4 |
-| two references on at power-up | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+oropipe
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| sampler Ron (ohm) | <= 300 | 180 | 257 | 287 | 139 |
+| row | limit | unit | tt 40 | tt 10 | tt | ss_cold 40 | ss_cold 10 | ss_cold | ss_hot 40 | ss_hot 10 | ss_hot | ff_hot 40 | ff_hot 10 | ff_hot |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| function_tt | <= 3.906 | mV | 1.36 sx |  |  |  |  |  |  |  |  |  |  |  |
+| residue_error | <= 3.906 | mV | 1.36 sx | 1.065 sx |  | 1.188 sx | 0.8901 sx |  | 2.754 sx | 0.9175 sx |  | 1.484 sx | 0.9982 sx |  |
+| ota_gain | >= 60 | dB | 66.84 sx | 71.56 sx |  | 68.7 sx | 72.83 sx |  | 65.29 sx | 71.23 sx |  | 61.19 sx | 67.2 sx |  |
+| pm_diff | >= 60 | deg | 75.05 sx | 78.32 sx |  | 74.91 sx | 78.11 sx |  | 76.72 sx | 79.83 sx |  | 75.04 sx | 78.48 sx |  |
+| pm_cmfb | >= 60 | deg | 91.25 sx | 90.57 sx |  | 90.66 sx | 89.73 sx |  | 91.92 sx | 90.79 sx |  | 92.21 sx | 91.51 sx |  |
+| noise | <= 250 | uV | 140.4 sx | 134.9 sx |  | 137.3 sx | 130.6 sx |  | 137.3 sx | 130.6 sx |  | 145.5 sx | 123.1 sx |  |
+| threshold_hi | >= -60 and <= 60 | mV |  |  | -25.73 to 35.17 sx |  |  |  |  |  |  |  |  |  |
+| threshold_lo | >= -60 and <= 60 | mV |  |  | -31.7 to 18.21 sx |  |  |  |  |  |  |  |  |  |
+| power_40msps | <= 3.2 | mW | 2.82 sx |  |  |  |  |  |  |  |  |  |  |  |
+| power_10msps | <= 1.0 | mW |  | 0.7947 sx |  |  |  |  |  |  |  |  |  |  |
+| startup | <= 32 | cycles | 4 sx | 4 sx |  | 10 sx | 4 sx |  | 11 sx | 4 sx |  | 2 sx | 4 sx |  |
+| residue_offset | <= 3.906 | mV | 14.95 (30 samples) sx |  |  |  |  |  |  |  |  |  |  |  |
+| residue_linearity | <= 3.906 | mV | 1.721 (30 samples) sx |  |  |  |  |  |  |  |  |  |  |  |
+| both_decisions | <= 0 | sides | 0 sx | 0 sx |  | 0 sx | 0 sx |  | 0 sx | 0 sx |  | 0 sx | 0 sx |  |
+| range_recovery | <= 16 | cycles |  |  | 1 sx |  |  | 1 sx |  |  | 2 sx |  |  | 1 sx |
+| sampler_ron | <= 300 | ohm |  |  | 180.4 sx |  |  | 257.4 sx |  |  | 286.5 sx |  |  | 138.6 sx |
+| output_cm | <= 10 | mV | 2.341 sx | 2.843 sx |  | 2.857 sx | 1.846 sx |  | 4.478 sx | 1.169 sx |  | 2.442 sx | 3.875 sx |  |
+| held_code | <= 0 | reads | 0 sx | 0 sx |  | 0 sx | 0 sx |  | 0 sx | 0 sx |  | 0 sx | 0 sx |  |
+| one_reference | <= 0 | events | 0 sx | 0 sx |  | 0 sx | 0 sx |  | 0 sx | 0 sx |  | 0 sx | 0 sx |  |
+| threshold_hi_corners | >= -60 and <= 60 | mV |  |  |  |  |  | -24.4 to 34.4 sx |  |  | -26.57 to 33.84 sx |  |  | -26.82 to 36.26 sx |
+| threshold_lo_corners | >= -60 and <= 60 | mV |  |  |  |  |  | -31.28 to 17.16 sx |  |  | -30.84 to 19.61 sx |  |  | -33.34 to 19.64 sx |
+| threshold_hi_10msps | >= -60 and <= 60 | mV |  | 6.562 sx |  |  | 6.562 sx |  |  | 5.316 sx |  |  | 6.576 sx |  |
+| threshold_lo_10msps | >= -60 and <= 60 | mV |  | -6.562 sx |  |  | -6.562 sx |  |  | -5.316 sx |  |  | -6.576 sx |  |
 
-With 30 mismatch samples at tt and 40 MS/s, the upper comparator's threshold error spans -25.7 to
-+35.2 mV and the lower one's -31.7 to +18.2 mV (mean +-3 sigma) against +-60 mV, and the stage's
-residue error with each sample's zero-input error removed (residue_linearity) is 1.72 mV at worst.
-The untrimmed residue error with mismatch (residue_offset) reads 14.95 mV at worst, with 19 of 30
-samples above 3.906 mV, because the OTA offset is not stored in p1. That row stays open in
-signoff/pending.
+ota
 
-The drawn cores alone, from the same CI run: the OTA's gain over the swing is 61.2 dB at worst
-(ff_hot, 40 MS/s) in signoff/ota.toml, and the array's Cs/Cf error is 0.0061 % at worst (ff_hot)
-against 0.05 % in signoff/caparray.toml, which ended in SIGNOFF PASS.
+| row | limit | unit | tt 40 | tt 10 | ss_cold 40 | ss_cold 10 | ss_hot 40 | ss_hot 10 | ff_hot 40 | ff_hot 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| gain_swing | >= 60 | dB | 66.83 x | 71.94 x | 68.7 x | 72.83 x | 65.28 x | 71.23 x | 63.06 x | 68.59 x |
 
-The CI run ended with exit 0: signoff/caparray.toml and signoff/ota.toml SIGNOFF PASS, signoff/oropipe.toml SIGNOFF OPEN (22 of 29 spec items met, the rest on signoff/pending, the planted sampler fault caught). It took 562 CPU minutes and 72 minutes of wall time on 8 cores, against an aim of 240 CPU minutes and 30 minutes. range_step read 1 cycle at tt, ss_cold and ff_hot and 2 at ss_hot, against 16.
+caparray
+
+| row | limit | unit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| ratio_error | <= 0.05 | % | 0.005517 x | 0.005025 x | 0.005023 x | 0.006115 x |
+
+residue_offset is missed: the untrimmed residue error with mismatch reads 14.95 mV at worst, with 19
+of 30 samples above 3.906 mV, because the OTA offset is not stored in p1. With each sample's
+zero-input error removed (residue_linearity) the worst is 1.72 mV. The row stays open in
+signoff/pending with its reason.
+
+The CI run ended with exit 0: signoff/caparray.toml and signoff/ota.toml SIGNOFF PASS,
+signoff/oropipe.toml SIGNOFF OPEN (22 of 29 spec items met, the rest on signoff/pending, the planted
+sampler fault caught; the planted OTA ring fault caught in signoff/ota.toml). It took 544 CPU
+minutes and 69 minutes of wall time on 8 cores, against an aim of 240 CPU minutes and 30 minutes,
+which is missed: the start-up bench on the extracted OTA takes about 20 CPU minutes a run, the stage
+bench about 7, and the comparator rows run 120 mismatch samples of about 70 s each.
 
 The design targets that are not rows and are still missed are listed in signoff/pending with
-their figures and attempts: the wrong-way swing at the flip (0.25 to 0.42 V against 0.1 V), the CM
-loop gain (18.7 to 21.2 dB against 30 dB), device voltages (vds_max 3.34 to 3.99 V, 279 devices
-held above 3.31 V at ff_hot, where the supply is 3.6 V), the decision time at ss_hot, the late
-decision path and the ladder's recovery with mismatch.
+their figures and attempts, from the same run: the wrong-way swing at the flip (0.25 to 0.42 V
+against 0.1 V), the CM loop gain (18.7 to 21.2 dB against 30 dB), device voltages (vds_max 3.33 to
+3.99 V and vgs_max 3.55 to 4.22 V; 5 devices held above 3.3 V at ss_hot and 40 MS/s, 279 at ff_hot
+where the supply is 3.6 V, each named in the stage bench's post.log), the comparator decision at
+ss_hot (0.77 to 0.81 ns against 0.6 ns), the late decision path and the ladder's recovery with
+mismatch (up to 1.66 mV against 1 mV).
 
 ## Testbenches
 

@@ -227,8 +227,8 @@ reads 0.543 ns at tt. The attempts since, all in that testbench on the schematic
 | 2 | hold pair 0.4 um, done gate nmos 0.5 um | 0.574 ns | |
 | 3 (kept) | as 2, with the kick cancellation and doubled tap decoupling | 0.56 to 0.57 ns with mismatch | 0.57 to 0.59 ns at ff_hot with mismatch |
 
-ss_hot was not rerun after attempt 1, so the target there stays open with 0.82 ns as its last
-figure. The set latch drives about 50 fF of decode gates on q (an estimate from the gate widths, not
+The CI run of attempt 3 reads 0.77 to 0.81 ns at ss_hot over 30 mismatch samples at 40 MS/s and
+0.78 ns nominal at 10 MS/s, so the target there stays open. The set latch drives about 50 fF of decode gates on q (an estimate from the gate widths, not
 separated in a run). A buffer between the two would take that load off the latch at the cost of a
 stage on the late path; it was not tried.
 
