@@ -50,7 +50,8 @@ ended. The hold latch that keeps them through p1 is in the decode.
 Ramp refp, refn, vcmo, vcmi and the input common mode with vdd, and never above it. Below about
 0.8 V of supply the reference switches cannot be held open, so a reference that leads the supply
 can meet another one on a Cs plate. The bias block raises ready once vdd is above its detector's
-threshold (2.27 V at tt, 2.59 V at ss_cold, 1.88 V at ff_hot in the bias ready testbench) and the
+threshold (2.27 V at tt, 2.59 V at ss_cold, 2.24 V at ss_hot and 1.88 V at ff_hot, on the schematic, in
+benches/ready.sp run by hand with ngspice) and the
 bias current is present, and every reference enable waits for ready. You can change RANGE together
 with the clock at a p1 boundary. The stage recovers within the range_recovery row.
 
