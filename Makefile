@@ -9,7 +9,7 @@ DRAWN := ota caparray
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-.PHONY: all netlists layouts rules pictures typical test signoff pending crossings clean
+.PHONY: all netlists layouts rules pictures typical test signoff pending crossings clean plots
 .DELETE_ON_ERROR:
 
 all: netlists layouts
@@ -42,7 +42,7 @@ typical: netlists layouts
 	signoff sim signoff/oropipe.toml stage --corner tt
 
 test: netlists layouts
-	$(PYTHON) -m unittest discover -s tests -v
+	$(PYTHON) -m pytest -v tests
 	$(MAKE) --no-print-directory rules
 	$(MAKE) signoff
 
@@ -65,3 +65,17 @@ pictures: $(LAYOUTS)
 crossings: netlists layouts
 	@mkdir -p build
 	signoff run crossings/crossings.toml 2>&1 | tee build/crossings.log
+
+.PHONY: logic flow
+
+# run the correction logic's Icarus benches
+logic:
+	$(PYTHON) tb/run.py
+
+# place and route the correction logic with the stock flow
+flow:
+	$(PYTHON) flow/run.py
+
+# plots for the datasheet from the last signoff run
+plots:
+	$(PYTHON) doc/plots.py build/signoff

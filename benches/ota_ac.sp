@@ -193,6 +193,7 @@ end
 
 * loaded OTA unity-gain frequency from T over the network's own feedback factor
 let a_mag = mag(t_dm/ac1.beta_net)
+wrdata ota_ac_loop.txt db(t_dm) t_dm_ph a_ol_db
 let ugf_mhz = -1
 let k = nf - 1
 while k > 0

@@ -47,6 +47,7 @@ dc vsweep -2m 2m 4u
 let vout = v(outp) - v(outn)
 let slope = deriv(vout)
 let n = length(vout)
+wrdata ota_gain_curve.txt vout slope
 
 * slope where the output crosses 0 and +-1 V, each starting at a value that fails
 let gain_0 = 0
