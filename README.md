@@ -142,6 +142,9 @@ mismatch (up to 1.66 mV against 1 mV).
 | sampler_ron | resistance of the Cs input switch over the 1.15 to 2.15 V input range |
 | ota_gain (signoff/ota.toml) | the drawn OTA's gain over the output swing |
 | caparray_ratio (signoff/caparray.toml) | Cs/Cf of each half from the extracted array |
+| model | the model's block decks, the model, and an 11-code staircase of the whole stage for agreement |
+| dec_bench | the correction logic's vector testbench and reset test in Icarus |
+| dec_flow | the correction logic through the stock OpenROAD flow, slow and fast corners |
 
 benches/decode_timing.sp and benches/ready.sp are block testbenches of the decode and of the bias
 block's ready detector that you run by hand with ngspice from a folder that holds the kit's
@@ -173,6 +176,69 @@ against each: LU.b (every N+ area outside a well within 20 um of a substrate tie
 beside wide lines on Metal1 (0.22 um), Metal2 to Metal5 (0.24 um) and TopMetal2. Its tests draw
 small cases on both sides of each limit.
 
+## Model
+
+model/oropipe_model.py is the stage in NumPy and SciPy. The settled residue is
+(1 + Cs/Cf) Vin - (Cs/Cf) D Vref, scaled by the array's Cf over the effective Cf of the amplify
+phase and divided by 1 + 1/(A beta), with A read from the OTA's gain over the swing at the
+residue's own level. The output then slews and settles on one pole over the amplify time, the two
+thresholds carry their own offsets, and kT/C and the amplify phase's .noise figure are added as
+seeded noise. The stage is chained with an ideal 7-bit back end and the correction of oropipe_dec,
+and the model prints the SNDR of a coherent sine (4096 points) and the INL from the histogram of
+a seeded ramp.
+
+The bench `model` (model/bench.py) takes every parameter from short block decks at the corner and
+range that it runs at, through signoff's header and netlist, and writes them to model_params.json
+in its run folder.
+
+| parameter | deck |
+|---|---|
+| gain over the swing, effective Cf, beta with the summing-node capacitance, slew, settling time constant | model/amplifier.sp |
+| Cs and Cf of each side | model/caparray.sp |
+| offsets of both thresholds | model/comparator_trip.sp |
+| kT/C and the amplify phase's noise (estimate from .noise) | model/noise.sp |
+
+It then runs an 11-code staircase of the whole stage (model/transfer.sp) and prints agreement_lsb,
+the largest difference between the transistors' residue and the model's at the transistors' own
+D, in LSBs of 7.8125 mV. The difference left is mostly input-dependent charge injection, which the
+model does not carry (up to 1.44 mV at ss_hot and 40 MS/s). A failed simulation, a missing figure
+or a garbled parameter file stops the bench with an error. The model's tests (tests/test_model.py,
+tests/test_parameters.py) check the ideal stage against 2Vin - D Vref at every code, apply a
+flipped Vref sign and a doubled noise to copies of the model, and give each extractor a signal
+with a known answer.
+
+## Correction logic
+
+rtl/oropipe_dec.sv turns the stage code and the back end's 7-bit code into the 8-bit output. It
+runs in the core domain (vddd) and is clocked by p1.
+
+| port | direction | width | use |
+|---|---|---|---|
+| p1 | in | 1 | clock, the sampling phase |
+| rst_n | in | 1 | asynchronous reset, active low |
+| d1, d0 | in | 1 each | stage code d = D + 1, held by the decode from p2 through the next p1 |
+| backend | in | 7 | back-end code of the same sample, BACKEND_LATENCY p1 cycles later |
+| code | out | 8 | 64 d + backend, saturated to 255, registered on p1 |
+
+d1 d0 are captured on the rise of p1 and delayed by BACKEND_LATENCY (default 4) registers to meet
+the back end's code. The code 11 is never made by the stage and reads as d = 3, so the output
+saturates at 255. Reset sets the delay line to d = 01 and the output to 0.
+
+tb/run.py runs two Icarus testbenches. tb/oropipe_dec_tb.sv reads tests/cases/dec_vectors.txt,
+which `python3 model/oropipe_model.py vectors tests/cases/dec_vectors.txt` generates from the
+model with a fixed seed, drives d1 d0 unknown from half a period after each p1 rise until 3 ns
+later, and checks every output. tb/oropipe_dec_reset_tb.sv counts output bits that are x or z in
+reset and after it. A missing or short vector file fails the bench.
+
+flow/run.py takes the logic through the kit's stock OpenROAD flow ($FLOW_HOME) for ihp-sg13g2
+with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5 % derate, at
+40 MHz on p1. d1 and d0 arrive 12.5 to 15.5 ns after the rise of p1, which covers the hold latch
+and the level-down. It prints routing, antenna, DRC and slew, fanout and capacitance violations
+as one count, and the worst setup and hold slack of both corners. The kit's KLayout deck also
+reports its density and coverage rules on the 95 um block. These hold over the whole chip, whose
+fill meets them, so they are printed apart and not counted. The flow's `make lvs` fails as
+installed and is not run, so the logic's layout has no LVS of its own.
+
 ## Planted faults
 
 Each fault is a patch in tests/faults/ that signoff applies to a copy of the project. Its first
@@ -182,24 +248,27 @@ lines say that it is a deliberate test bug.
 |---|---|---|
 | ota_ring_only.patch | the OTA script draws only the outer substrate ring, without the strips between its rows | `make rules` (LU.b), in signoff/ota.toml |
 | sampler_pmos_gate.patch | the pmos of the positive Cs input switch takes p1d instead of p1db on its gate | row sampler_ron, in signoff/oropipe.toml |
-
-The fault that must move a model figure and the logic fault come with the model and the
-correction logic.
+| ladder_tap_one_up.patch | the wire to the th5 pin lands one ladder tap high, so both thresholds sit at +-3 Vref/8 and the model's comparator offsets move by 125 mV | row threshold_hi_10msps, in signoff/oropipe.toml (the trip point leaves the comparator bench's 80 mV search, so the row is not measured) |
+| dec_capture_late.patch | the delay line of oropipe_dec is one register too long, so each stage code meets the back-end code of the next sample | row logic_bench, in signoff/oropipe.toml |
 
 ## Using it
 
-You need ngspice, xschem, KLayout with its Python module, Magic, Netgen, Python 3 with NumPy, the
-IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace, which
+You need ngspice, xschem, KLayout with its Python module, Magic, Netgen, Icarus Verilog, Yosys,
+OpenROAD with its flow scripts under `$FLOW_HOME`, Python 3 with NumPy, SciPy and pytest
+(matplotlib for `make plots`), the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace, which
 judges every bench against the specification's rows. Only a run that ends in SIGNOFF PASS is
 signed off.
 
 | command | what it does |
 |---|---|
 | `make typical` | netlists every cell and draws the cores, then runs the stage at tt and prints its figures |
-| `make test` | runs the unit tests and the rule measurement, then `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make test` | runs the unit tests (pytest) and the rule measurement, then `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `make layouts` | draws the OTA and the array into build/gds/ |
 | `make rules` | measures latch-up reach and wide-line spacing on both layouts |
 | `make pictures` | renders doc/ota_layout.png and doc/caparray_layout.png from the layouts |
+| `make logic` | runs the correction logic's vector testbench and reset test in Icarus |
+| `make flow` | takes the correction logic through the stock flow into build/flow/ and prints its violations and slack |
+| `make plots` | draws the datasheet's plots into doc/ from a finished `signoff run` in build/signoff/ |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (outside CI, doc/crossings.md) |
 
 The schematics in xschem/ are drawn by hand and are the sources. The Makefile netlists them into

@@ -517,3 +517,46 @@ as it was.
 **OTA gain bench without the ready pin.** After the bias block gained its ready pin,
 `signoff run signoff/ota.toml` stopped with "Too few parameters for subcircuit type bias". The
 bench's bias instance now has the pin.
+
+## Model
+
+**The model gave half the transistors' gain error.** With the OTA's gain over the swing and beta
+alone, the first model predicted about half the residue error that the 11-code staircase of the
+whole stage read at tt. Cf seen from the outputs with the OTA in place is 0.43 fF (0.08 %) larger
+than the array's own Cf, because the outputs couple to the summing nodes through the OTA's wiring
+and devices. The charge is sampled on the array's Cf and returned on that effective Cf, so the
+model now scales the residue by their ratio (cf_sample_over_amplify, 0.9990 to 0.9993), measured
+by model/amplifier.sp and not fitted to the transfer. The gain table is also the chord gain from
+the zero-output point, which is what sets a settled error. With both, agreement_lsb read 0.047 to
+0.184 LSB in the `signoff sim` runs of the model bench at tt, ss_hot and ff_hot (40 MS/s).
+
+**Slew read from the reference kick.** The reference switches first push the output about 0.17 V
+the wrong way, so a slew rate taken from the first part of the step was too low. The amplifier deck
+reads it from 20 % to 60 % of the step.
+
+**Noise and step decks on a wrong operating point.** A copy of benches/noise.sp failed its own
+1 Gohm DC-path check at tt and 40 MS/s, with the outputs about 0.19 V below vcmo, and the step
+network of model/amplifier.sp settled at an output common mode of 1.24 V at tt and 10 MS/s. Both
+decks of the model now take the bias and tail starting guesses of ota_ac.sp, and the amplifier
+deck refuses an operating point whose output common mode is off. benches/noise.sp itself passed
+every corner in the CI run and was not changed, but its operating point has the same weakness.
+
+**Charge injection is not in the model.** At ss_hot and 40 MS/s the transistors read up to
+1.44 mV more than the model, with opposite signs for positive and negative inputs (+1.44 mV at
+-0.95 V, -0.43 mV at +0.95 V). This is most likely the input switches' signal-dependent charge
+injection or input settling, which the model's parameters do not include. It uses most of the
+0.3 LSB (2.34 mV) margin there.
+
+## Correction logic and faults
+
+**Hold repair on the back-end inputs.** The flow met hold with exactly its 0.1 ns margin and added
+about 60 hold buffers, because backend and rst_n are given a minimum input delay of 0 against p1.
+The back end's real launch time is not known yet, so the constraint stays.
+
+**The ladder fault is caught by a failed search.** The th5 wire one tap high moves both
+thresholds by 125 mV, beyond the comparator bench's 80 mV binary search. The bench's check at the
+found point then fails, so threshold_hi_10msps is not measured rather than read high. A milder
+slip tried first, the nmos cascode bias device MBQ of the bias block at 0.6 um in place of 1.2 um,
+left ota_gain at 60.05 dB at ff_hot (still met). At 0.8 um (tt and ss_cold) and 0.45 um (tt)
+ota_ac lost its operating point, so the fault would have been caught only by a failed run, and it
+was not used. These were `signoff sim` runs of ota_ac at 40 MS/s on patched copies.
