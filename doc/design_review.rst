@@ -70,9 +70,9 @@ the upper threshold at ff_hot from one `signoff sim` run with 30 samples.
      - medium
      - The stage bench prints the largest VDS and VGS. Each device above 3.3 V is stacked or named
        in the datasheet.
-     - stage at ff_hot
-     - vds_max 3.70 V and vgs_max 3.67 V from edge overshoot on the comparator latch output
-       (open)
+     - stage at ff_hot, datasheet section on devices above 3.3 V
+     - vds_max 3.63 V and vgs_max 3.93 V, 19 devices held above 3.31 V, each named in the
+       datasheet (none stacked, open)
    * - L5
      - The phases added up to 24 ns, not 25 ns.
      - low
@@ -96,15 +96,16 @@ the upper threshold at ff_hot from one `signoff sim` run with 30 samples.
    * - B3
      - About 30 whole-stage transients did not fit a 30-minute CI.
      - medium
-     - Each whole-stage bench under 5 CPU minutes at tt, with a 16-code staircase.
+     - Each whole-stage bench under 5 CPU minutes at tt, with a 16-code staircase. The model's
+       transistor transfer is an 11-code staircase.
      - CPU time in the README
      - stage 3.5 and 4.3 min, startup 4.8 and 4.5 min (40 and 10 MS/s)
    * - B4
      - Bias at 10 MS/s and the switch-driver buffers were not counted in power.
      - low
      - Power table recounted to 2.90 and 0.80 mW.
-     - stage, power of each supply
-     - 2.69 mW and 0.80 mW
+     - stage, power of each supply, and the datasheet's power by block
+     - 2.82 mW and 0.79 mW, of which the OTA 1.32 and 0.35 mW and the decode 1.13 and 0.29 mW
    * - R1
      - The top plates sit at vcmi in p1, so the OTA offset is not stored and appears as Vos/beta
        in the residue. The stage bench ran without mismatch, and the budget had no line for offset
@@ -251,10 +252,11 @@ only) and every other block on its schematic.
      - Short offset staircase, short start-up windows, faults aimed at short benches, comparator
        corner rows kept in CI.
      - the whole CI run
-     - 544 CPU minutes and 69 minutes of wall time on 8 cores, against the aim of 240 and 30 (missed); the start-up bench on the extracted OTA takes about 20 CPU minutes a run and the stage bench 7
+     - 565 CPU minutes and 74 minutes of wall time on 8 cores, against the aim of 240 and 30 (missed); the start-up bench on the extracted OTA takes about 20 CPU minutes a run, the stage bench 7 and the model bench 6 to 9
    * - P5
      - d1 d0 could be cleared at the edge that captures them.
      - medium
      - The hold latch (transparent in p2e, opaque through p1) is named in the decode schematic.
-     - stage, held_code at every corner and range
-     - held_code 0 at every corner and range
+     - stage, held_code at every corner and range; dec_flow
+     - held_code 0 at every corner and range; flow setup slack 9.21 ns and hold slack 0.10 ns
+       over the slow and fast corners with d1 d0 at 12.5 to 15.5 ns after p1

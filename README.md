@@ -57,68 +57,86 @@ with the clock at a p1 boundary. The stage recovers within the range_recovery ro
 
 ## Results
 
-Every figure below comes from one CI run of this version (.ci/run on a clean clone with an empty
+Every figure below comes from the CI run of commit 6247814 (.ci/run on a clean clone with an empty
 HOME, which runs `make test` and with it `signoff run` on each configuration in signoff/). The
-tables were printed by tools/results_table.py from that run's build/signoff/*/spec/values.csv and
-are pasted here unchanged. Limits are the specification's; the power rows are judged at tt only.
+tables were printed by `tools/results_table.py --margin` from that run's
+build/signoff/*/spec/values.csv and are pasted here unchanged. Limits are the specification's; the power rows are judged at tt only.
 Each figure carries the netlist it was simulated on: `x` the drawn block's extracted layout
 (capacitance only), `sx` the whole stage with the OTA and the Cs/Cf array extracted and every other
-block from its schematic (signoff itself labels such a run 'schematic', because some cells are).
+block from its schematic (signoff itself labels such a run 'schematic', because some cells are),
+`m` the model with its parameters from block runs on those same netlists, and `l` the correction
+logic's RTL benches and flow. The margin is the smallest distance of any figure of a row to its
+limit, negative where the limit is missed.
 A row with mismatch samples shows its worst sample, and a 3-sigma row its span, mean - 3 sigma to
 mean + 3 sigma. The comparator rows with samples (threshold_hi, threshold_lo and their _corners
 rows) run at 40 MS/s; range_recovery steps 40 to 10 to 40 MS/s; sampler_ron is a DC sweep.
 
 oropipe
 
-| row | limit | unit | tt 40 | tt 10 | tt | ss_cold 40 | ss_cold 10 | ss_cold | ss_hot 40 | ss_hot 10 | ss_hot | ff_hot 40 | ff_hot 10 | ff_hot |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| function_tt | <= 3.906 | mV | 1.36 sx |  |  |  |  |  |  |  |  |  |  |  |
-| residue_error | <= 3.906 | mV | 1.36 sx | 1.065 sx |  | 1.188 sx | 0.8901 sx |  | 2.754 sx | 0.9175 sx |  | 1.484 sx | 0.9982 sx |  |
-| ota_gain | >= 60 | dB | 66.84 sx | 71.56 sx |  | 68.7 sx | 72.83 sx |  | 65.29 sx | 71.23 sx |  | 61.19 sx | 67.2 sx |  |
-| pm_diff | >= 60 | deg | 75.05 sx | 78.32 sx |  | 74.91 sx | 78.11 sx |  | 76.72 sx | 79.83 sx |  | 75.04 sx | 78.48 sx |  |
-| pm_cmfb | >= 60 | deg | 91.25 sx | 90.57 sx |  | 90.66 sx | 89.73 sx |  | 91.92 sx | 90.79 sx |  | 92.21 sx | 91.51 sx |  |
-| noise | <= 250 | uV | 140.4 sx | 134.9 sx |  | 137.3 sx | 130.6 sx |  | 137.3 sx | 130.6 sx |  | 145.5 sx | 123.1 sx |  |
-| threshold_hi | >= -60 and <= 60 | mV |  |  | -25.73 to 35.17 sx |  |  |  |  |  |  |  |  |  |
-| threshold_lo | >= -60 and <= 60 | mV |  |  | -31.7 to 18.21 sx |  |  |  |  |  |  |  |  |  |
-| power_40msps | <= 3.2 | mW | 2.82 sx |  |  |  |  |  |  |  |  |  |  |  |
-| power_10msps | <= 1.0 | mW |  | 0.7947 sx |  |  |  |  |  |  |  |  |  |  |
-| startup | <= 32 | cycles | 4 sx | 4 sx |  | 10 sx | 4 sx |  | 11 sx | 4 sx |  | 2 sx | 4 sx |  |
-| residue_offset | <= 3.906 | mV | 14.95 (30 samples) sx |  |  |  |  |  |  |  |  |  |  |  |
-| residue_linearity | <= 3.906 | mV | 1.721 (30 samples) sx |  |  |  |  |  |  |  |  |  |  |  |
-| both_decisions | <= 0 | sides | 0 sx | 0 sx |  | 0 sx | 0 sx |  | 0 sx | 0 sx |  | 0 sx | 0 sx |  |
-| range_recovery | <= 16 | cycles |  |  | 1 sx |  |  | 1 sx |  |  | 2 sx |  |  | 1 sx |
-| sampler_ron | <= 300 | ohm |  |  | 180.4 sx |  |  | 257.4 sx |  |  | 286.5 sx |  |  | 138.6 sx |
-| output_cm | <= 10 | mV | 2.341 sx | 2.843 sx |  | 2.857 sx | 1.846 sx |  | 4.478 sx | 1.169 sx |  | 2.442 sx | 3.875 sx |  |
-| held_code | <= 0 | reads | 0 sx | 0 sx |  | 0 sx | 0 sx |  | 0 sx | 0 sx |  | 0 sx | 0 sx |  |
-| one_reference | <= 0 | events | 0 sx | 0 sx |  | 0 sx | 0 sx |  | 0 sx | 0 sx |  | 0 sx | 0 sx |  |
-| threshold_hi_corners | >= -60 and <= 60 | mV |  |  |  |  |  | -24.4 to 34.4 sx |  |  | -26.57 to 33.84 sx |  |  | -26.82 to 36.26 sx |
-| threshold_lo_corners | >= -60 and <= 60 | mV |  |  |  |  |  | -31.28 to 17.16 sx |  |  | -30.84 to 19.61 sx |  |  | -33.34 to 19.64 sx |
-| threshold_hi_10msps | >= -60 and <= 60 | mV |  | 6.562 sx |  |  | 6.562 sx |  |  | 5.316 sx |  |  | 6.576 sx |  |
-| threshold_lo_10msps | >= -60 and <= 60 | mV |  | -6.562 sx |  |  | -6.562 sx |  |  | -5.316 sx |  |  | -6.576 sx |  |
+| row | limit | unit | tt 40 | tt 10 | tt | ss_cold 40 | ss_cold 10 | ss_cold | ss_hot 40 | ss_hot 10 | ss_hot | ff_hot 40 | ff_hot 10 | ff_hot | margin |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| function_tt | <= 3.906 | mV | 1.36 sx |  |  |  |  |  |  |  |  |  |  |  | 2.546 |
+| residue_error | <= 3.906 | mV | 1.36 sx | 1.065 sx |  | 1.188 sx | 0.8901 sx |  | 2.754 sx | 0.9175 sx |  | 1.484 sx | 0.9982 sx |  | 1.152 |
+| ota_gain | >= 60 | dB | 66.84 sx | 71.56 sx |  | 68.7 sx | 72.83 sx |  | 65.29 sx | 71.23 sx |  | 61.19 sx | 67.2 sx |  | 1.192 |
+| pm_diff | >= 60 | deg | 75.05 sx | 78.32 sx |  | 74.91 sx | 78.11 sx |  | 76.72 sx | 79.83 sx |  | 75.04 sx | 78.48 sx |  | 14.91 |
+| pm_cmfb | >= 60 | deg | 91.25 sx | 90.57 sx |  | 90.66 sx | 89.73 sx |  | 91.92 sx | 90.79 sx |  | 92.21 sx | 91.51 sx |  | 29.73 |
+| noise | <= 250 | uV | 140.4 sx | 134.9 sx |  | 137.3 sx | 130.6 sx |  | 137.3 sx | 130.6 sx |  | 145.5 sx | 123.1 sx |  | 104.5 |
+| threshold_hi | >= -60 and <= 60 | mV |  |  | -25.73 to 35.17 sx |  |  |  |  |  |  |  |  |  | 24.83 |
+| threshold_lo | >= -60 and <= 60 | mV |  |  | -31.7 to 18.21 sx |  |  |  |  |  |  |  |  |  | 28.3 |
+| power_40msps | <= 3.2 | mW | 2.82 sx |  |  |  |  |  |  |  |  |  |  |  | 0.3801 |
+| power_10msps | <= 1.0 | mW |  | 0.7947 sx |  |  |  |  |  |  |  |  |  |  | 0.2053 |
+| startup | <= 32 | cycles | 4 sx | 4 sx |  | 10 sx | 4 sx |  | 11 sx | 4 sx |  | 2 sx | 4 sx |  | 21 |
+| model_agreement | <= 0.3 | LSB | 0.05274 m | 0.04923 m |  | 0.04277 m | 0.05257 m |  | 0.1837 m | 0.04681 m |  | 0.09207 m | 0.08787 m |  | 0.1163 |
+| model_sndr | >= 48 | dB | 49.47 m | 49.48 m |  | 49.47 m | 49.49 m |  | 49.47 m | 49.48 m |  | 49.45 m | 49.47 m |  | 1.45 |
+| model_inl | <= 0.5 | LSB | 0.1212 m | 0.09185 m |  | 0.1244 m | 0.08593 m |  | 0.1212 m | 0.09185 m |  | 0.1212 m | 0.1377 m |  | 0.3623 |
+| logic_bench | <= 0 | errors |  |  | 0 l |  |  |  |  |  |  |  |  |  | 0 |
+| logic_reset | <= 0 | outputs |  |  | 0 l |  |  |  |  |  |  |  |  |  | 0 |
+| flow_violations | <= 0 | violations |  |  | 0 l |  |  |  |  |  |  |  |  |  | 0 |
+| flow_setup_slack | >= 0 | ns |  |  | 9.21 l |  |  |  |  |  |  |  |  |  | 9.21 |
+| flow_hold_slack | >= 0 | ns |  |  | 0.1 l |  |  |  |  |  |  |  |  |  | 0.1 |
+| residue_offset | <= 3.906 | mV | 14.95 (30 samples) sx |  |  |  |  |  |  |  |  |  |  |  | -11.04 |
+| residue_linearity | <= 3.906 | mV | 1.721 (30 samples) sx |  |  |  |  |  |  |  |  |  |  |  | 2.185 |
+| both_decisions | <= 0 | sides | 0 sx | 0 sx |  | 0 sx | 0 sx |  | 0 sx | 0 sx |  | 0 sx | 0 sx |  | 0 |
+| range_recovery | <= 16 | cycles |  |  | 1 sx |  |  | 1 sx |  |  | 2 sx |  |  | 1 sx | 14 |
+| sampler_ron | <= 300 | ohm |  |  | 180.4 sx |  |  | 257.4 sx |  |  | 286.5 sx |  |  | 138.6 sx | 13.48 |
+| output_cm | <= 10 | mV | 2.341 sx | 2.843 sx |  | 2.857 sx | 1.846 sx |  | 4.478 sx | 1.169 sx |  | 2.442 sx | 3.875 sx |  | 5.522 |
+| held_code | <= 0 | reads | 0 sx | 0 sx |  | 0 sx | 0 sx |  | 0 sx | 0 sx |  | 0 sx | 0 sx |  | 0 |
+| one_reference | <= 0 | events | 0 sx | 0 sx |  | 0 sx | 0 sx |  | 0 sx | 0 sx |  | 0 sx | 0 sx |  | 0 |
+| threshold_hi_corners | >= -60 and <= 60 | mV |  |  |  |  |  | -24.4 to 34.4 sx |  |  | -26.57 to 33.84 sx |  |  | -26.82 to 36.26 sx | 23.74 |
+| threshold_lo_corners | >= -60 and <= 60 | mV |  |  |  |  |  | -31.28 to 17.16 sx |  |  | -30.84 to 19.61 sx |  |  | -33.34 to 19.64 sx | 26.66 |
+| threshold_hi_10msps | >= -60 and <= 60 | mV |  | 6.562 sx |  |  | 6.562 sx |  |  | 5.316 sx |  |  | 6.576 sx |  | 53.42 |
+| threshold_lo_10msps | >= -60 and <= 60 | mV |  | -6.562 sx |  |  | -6.562 sx |  |  | -5.316 sx |  |  | -6.576 sx |  | 53.42 |
 
 ota
 
-| row | limit | unit | tt 40 | tt 10 | ss_cold 40 | ss_cold 10 | ss_hot 40 | ss_hot 10 | ff_hot 40 | ff_hot 10 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| gain_swing | >= 60 | dB | 66.83 x | 71.94 x | 68.7 x | 72.83 x | 65.28 x | 71.23 x | 63.06 x | 68.59 x |
+| row | limit | unit | tt 40 | tt 10 | ss_cold 40 | ss_cold 10 | ss_hot 40 | ss_hot 10 | ff_hot 40 | ff_hot 10 | margin |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| gain_swing | >= 60 | dB | 66.83 x | 71.94 x | 68.7 x | 72.83 x | 65.28 x | 71.23 x | 63.06 x | 68.59 x | 3.056 |
 
 caparray
 
-| row | limit | unit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|---|
-| ratio_error | <= 0.05 | % | 0.005517 x | 0.005025 x | 0.005023 x | 0.006115 x |
+| row | limit | unit | tt | ss_cold | ss_hot | ff_hot | margin |
+|---|---|---|---|---|---|---|---|
+| ratio_error | <= 0.05 | % | 0.005517 x | 0.005025 x | 0.005023 x | 0.006115 x | 0.04389 |
 
 residue_offset is missed: the untrimmed residue error with mismatch reads 14.95 mV at worst, with 19
 of 30 samples above 3.906 mV, because the OTA offset is not stored in p1. With each sample's
 zero-input error removed (residue_linearity) the worst is 1.72 mV. The row stays open in
 signoff/pending with its reason.
 
-The CI run ended with exit 0: signoff/caparray.toml and signoff/ota.toml SIGNOFF PASS,
-signoff/oropipe.toml SIGNOFF OPEN (22 of 29 spec items met, the rest on signoff/pending, the planted
-sampler fault caught; the planted OTA ring fault caught in signoff/ota.toml). It took 544 CPU
-minutes and 69 minutes of wall time on 8 cores, against an aim of 240 CPU minutes and 30 minutes,
-which is missed: the start-up bench on the extracted OTA takes about 20 CPU minutes a run, the stage
-bench about 7, and the comparator rows run 120 mismatch samples of about 70 s each.
+That CI run ran on a clean clone of commit 6247814 and ended with exit 2, because signoff/oropipe.toml
+gave SIGNOFF FAIL on one planted fault: ladder_tap_one_up moves both thresholds beyond the
+comparator bench's 80 mV search, so its row was not measured rather than missed, and signoff counts
+only a row that goes from pass to fail. That fault is now a listed miss on signoff/pending. Apart
+from it, oropipe met 28 of 29 spec items with the rest on signoff/pending, and the sampler and
+late-capture faults were caught. signoff/caparray.toml and signoff/ota.toml gave SIGNOFF PASS with
+the OTA ring fault caught. The OTA cascode fault (ota_cascode_short) was added after that run and
+was checked by `signoff run signoff/ota.toml` on a clean copy of the project, which gave SIGNOFF
+PASS with both OTA faults caught (gain_swing 56.9 dB at ff_hot, 40 MS/s, under the fault). The CI
+run took 565 CPU minutes and 74 minutes of wall time on 8 cores, against an aim of 240 CPU minutes
+and 30 minutes, which is missed: the start-up bench on the extracted OTA takes about 20 CPU
+minutes a run, the stage bench about 7, the model bench 6 to 9, and the comparator rows run 120
+mismatch samples of about 70 s each.
 
 The design targets that are not rows and are still missed are listed in signoff/pending with
 their figures and attempts, from the same run: the wrong-way swing at the flip (0.25 to 0.42 V
@@ -248,7 +266,8 @@ lines say that it is a deliberate test bug.
 |---|---|---|
 | ota_ring_only.patch | the OTA script draws only the outer substrate ring, without the strips between its rows | `make rules` (LU.b), in signoff/ota.toml |
 | sampler_pmos_gate.patch | the pmos of the positive Cs input switch takes p1d instead of p1db on its gate | row sampler_ron, in signoff/oropipe.toml |
-| ladder_tap_one_up.patch | the wire to the th5 pin lands one ladder tap high, so both thresholds sit at +-3 Vref/8 and the model's comparator offsets move by 125 mV | row threshold_hi_10msps, in signoff/oropipe.toml (the trip point leaves the comparator bench's 80 mV search, so the row is not measured) |
+| ota_cascode_short.patch | the OTA's nmos cascodes take the input pair's 0.45 um length in place of 1.2 um, in the schematic and the layout script, which lowers the OTA's gain and the model's gain parameter | row gain_swing, in signoff/ota.toml (56.9 dB at ff_hot, 40 MS/s) |
+| ladder_tap_one_up.patch | the wire to the th5 pin lands one ladder tap high, so both thresholds sit at +-3 Vref/8 and the model's comparator offsets move by 125 mV | not caught, a listed miss on signoff/pending: the trip point leaves the comparator bench's 80 mV search, so threshold_hi_10msps is not measured, and signoff counts only a row that goes from pass to fail |
 | dec_capture_late.patch | the delay line of oropipe_dec is one register too long, so each stage code meets the back-end code of the next sample | row logic_bench, in signoff/oropipe.toml |
 
 ## Using it

@@ -101,6 +101,73 @@ The stage is signed off at the four corners below.
 | ss_hot | slow | 3.0 V | 1.08 V | 85 C | slow (wcs) |
 | ff_hot | fast | 3.6 V | 1.32 V | 85 C | fast (bcs) |
 
+## Results
+
+The tables give every row of the specification at every corner and range where it is judged, with
+the limit and the margin, the smallest distance of any figure of the row to its limit (negative
+where it is missed). They come from the CI sign-off run of 25 December 2026 on commit 6247814
+(.ci/run on a clean clone, `signoff run` on each configuration) and were printed by
+`tools/results_table.py --margin`. The letter after each figure names where it comes from.
+
+| tag | source |
+|---|---|
+| x | the drawn block's extracted layout (capacitance only) |
+| sx | the whole stage with the OTA and the Cs/Cf array extracted and every other block on its schematic |
+| m | the model, with its parameters from block runs on the sx netlists at the same corner and range |
+| l | the correction logic's RTL testbenches in Icarus and its stock flow at the slow and fast corners |
+
+A row with mismatch samples shows its worst sample, and a 3-sigma row its span from mean - 3 sigma
+to mean + 3 sigma. model_sndr and model_inl are stretch rows. residue_offset is missed (see Targets
+not met).
+
+oropipe
+
+| row | limit | unit | tt 40 | tt 10 | tt | ss_cold 40 | ss_cold 10 | ss_cold | ss_hot 40 | ss_hot 10 | ss_hot | ff_hot 40 | ff_hot 10 | ff_hot | margin |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| function_tt | <= 3.906 | mV | 1.36 sx |  |  |  |  |  |  |  |  |  |  |  | 2.546 |
+| residue_error | <= 3.906 | mV | 1.36 sx | 1.065 sx |  | 1.188 sx | 0.8901 sx |  | 2.754 sx | 0.9175 sx |  | 1.484 sx | 0.9982 sx |  | 1.152 |
+| ota_gain | >= 60 | dB | 66.84 sx | 71.56 sx |  | 68.7 sx | 72.83 sx |  | 65.29 sx | 71.23 sx |  | 61.19 sx | 67.2 sx |  | 1.192 |
+| pm_diff | >= 60 | deg | 75.05 sx | 78.32 sx |  | 74.91 sx | 78.11 sx |  | 76.72 sx | 79.83 sx |  | 75.04 sx | 78.48 sx |  | 14.91 |
+| pm_cmfb | >= 60 | deg | 91.25 sx | 90.57 sx |  | 90.66 sx | 89.73 sx |  | 91.92 sx | 90.79 sx |  | 92.21 sx | 91.51 sx |  | 29.73 |
+| noise | <= 250 | uV | 140.4 sx | 134.9 sx |  | 137.3 sx | 130.6 sx |  | 137.3 sx | 130.6 sx |  | 145.5 sx | 123.1 sx |  | 104.5 |
+| threshold_hi | >= -60 and <= 60 | mV |  |  | -25.73 to 35.17 sx |  |  |  |  |  |  |  |  |  | 24.83 |
+| threshold_lo | >= -60 and <= 60 | mV |  |  | -31.7 to 18.21 sx |  |  |  |  |  |  |  |  |  | 28.3 |
+| power_40msps | <= 3.2 | mW | 2.82 sx |  |  |  |  |  |  |  |  |  |  |  | 0.3801 |
+| power_10msps | <= 1.0 | mW |  | 0.7947 sx |  |  |  |  |  |  |  |  |  |  | 0.2053 |
+| startup | <= 32 | cycles | 4 sx | 4 sx |  | 10 sx | 4 sx |  | 11 sx | 4 sx |  | 2 sx | 4 sx |  | 21 |
+| model_agreement | <= 0.3 | LSB | 0.05274 m | 0.04923 m |  | 0.04277 m | 0.05257 m |  | 0.1837 m | 0.04681 m |  | 0.09207 m | 0.08787 m |  | 0.1163 |
+| model_sndr | >= 48 | dB | 49.47 m | 49.48 m |  | 49.47 m | 49.49 m |  | 49.47 m | 49.48 m |  | 49.45 m | 49.47 m |  | 1.45 |
+| model_inl | <= 0.5 | LSB | 0.1212 m | 0.09185 m |  | 0.1244 m | 0.08593 m |  | 0.1212 m | 0.09185 m |  | 0.1212 m | 0.1377 m |  | 0.3623 |
+| logic_bench | <= 0 | errors |  |  | 0 l |  |  |  |  |  |  |  |  |  | 0 |
+| logic_reset | <= 0 | outputs |  |  | 0 l |  |  |  |  |  |  |  |  |  | 0 |
+| flow_violations | <= 0 | violations |  |  | 0 l |  |  |  |  |  |  |  |  |  | 0 |
+| flow_setup_slack | >= 0 | ns |  |  | 9.21 l |  |  |  |  |  |  |  |  |  | 9.21 |
+| flow_hold_slack | >= 0 | ns |  |  | 0.1 l |  |  |  |  |  |  |  |  |  | 0.1 |
+| residue_offset | <= 3.906 | mV | 14.95 (30 samples) sx |  |  |  |  |  |  |  |  |  |  |  | -11.04 |
+| residue_linearity | <= 3.906 | mV | 1.721 (30 samples) sx |  |  |  |  |  |  |  |  |  |  |  | 2.185 |
+| both_decisions | <= 0 | sides | 0 sx | 0 sx |  | 0 sx | 0 sx |  | 0 sx | 0 sx |  | 0 sx | 0 sx |  | 0 |
+| range_recovery | <= 16 | cycles |  |  | 1 sx |  |  | 1 sx |  |  | 2 sx |  |  | 1 sx | 14 |
+| sampler_ron | <= 300 | ohm |  |  | 180.4 sx |  |  | 257.4 sx |  |  | 286.5 sx |  |  | 138.6 sx | 13.48 |
+| output_cm | <= 10 | mV | 2.341 sx | 2.843 sx |  | 2.857 sx | 1.846 sx |  | 4.478 sx | 1.169 sx |  | 2.442 sx | 3.875 sx |  | 5.522 |
+| held_code | <= 0 | reads | 0 sx | 0 sx |  | 0 sx | 0 sx |  | 0 sx | 0 sx |  | 0 sx | 0 sx |  | 0 |
+| one_reference | <= 0 | events | 0 sx | 0 sx |  | 0 sx | 0 sx |  | 0 sx | 0 sx |  | 0 sx | 0 sx |  | 0 |
+| threshold_hi_corners | >= -60 and <= 60 | mV |  |  |  |  |  | -24.4 to 34.4 sx |  |  | -26.57 to 33.84 sx |  |  | -26.82 to 36.26 sx | 23.74 |
+| threshold_lo_corners | >= -60 and <= 60 | mV |  |  |  |  |  | -31.28 to 17.16 sx |  |  | -30.84 to 19.61 sx |  |  | -33.34 to 19.64 sx | 26.66 |
+| threshold_hi_10msps | >= -60 and <= 60 | mV |  | 6.562 sx |  |  | 6.562 sx |  |  | 5.316 sx |  |  | 6.576 sx |  | 53.42 |
+| threshold_lo_10msps | >= -60 and <= 60 | mV |  | -6.562 sx |  |  | -6.562 sx |  |  | -5.316 sx |  |  | -6.576 sx |  | 53.42 |
+
+ota
+
+| row | limit | unit | tt 40 | tt 10 | ss_cold 40 | ss_cold 10 | ss_hot 40 | ss_hot 10 | ff_hot 40 | ff_hot 10 | margin |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| gain_swing | >= 60 | dB | 66.83 x | 71.94 x | 68.7 x | 72.83 x | 65.28 x | 71.23 x | 63.06 x | 68.59 x | 3.056 |
+
+caparray
+
+| row | limit | unit | tt | ss_cold | ss_hot | ff_hot | margin |
+|---|---|---|---|---|---|---|---|
+| ratio_error | <= 0.05 | % | 0.005517 x | 0.005025 x | 0.005023 x | 0.006115 x | 0.04389 |
+
 ## Power by block
 
 The table gives the power of each block at tt, averaged from the first to the last of the 16
@@ -203,6 +270,7 @@ sign-off run of 25 December 2026 unless it names another run.
 
 | item | figure | target | reason |
 |---|---|---|---|
+| planted fault ladder_tap_one_up | not caught | caught by its row | The ladder tap moved by Vref/8 puts both thresholds 125 mV off, beyond the comparator testbench's 80 mV search, so threshold_hi_10msps is not measured at any corner. Sign-off counts a fault as caught only when a row goes from pass to fail, so the case is kept as a listed miss. |
 | residue_offset (row) | 14.95 mV worst over 30 mismatch samples at tt and 40 MS/s, 19 samples above the limit | 3.906 mV | The OTA offset is not stored in p1, so it reaches the residue as Vos/beta. With each sample's zero-input error removed the worst error is 1.72 mV (row residue_linearity), so most of the error is a fixed offset of the residue, which reaches the converter's output as an offset. |
 | wrong-way swing at the flip | 0.25 to 0.42 V over every corner and range | 0.1 V | When the input switches open, the summing nodes step, and Cf carries the step onto the output before the OTA can answer, so the output first moves away from its target and then slews back. Three decode timings were tried, and the swing lies in the OTA and sampler cells. |
 | CMFB loop gain | 18.7 dB (ff_hot, 40 MS/s) to 21.2 dB over the corners and ranges | 30 dB | The tail's output conductance closes a second common-mode loop through Cf and the summing nodes. Three resizings reached at most 26.7 dB at tt. The output common-mode error, which the target guards, is held by row output_cm and reads at most 4.5 mV. |

@@ -553,10 +553,18 @@ injection or input settling, which the model's parameters do not include. It use
 about 60 hold buffers, because backend and rst_n are given a minimum input delay of 0 against p1.
 The back end's real launch time is not known yet, so the constraint stays.
 
-**The ladder fault is caught by a failed search.** The th5 wire one tap high moves both
-thresholds by 125 mV, beyond the comparator bench's 80 mV binary search. The bench's check at the
-found point then fails, so threshold_hi_10msps is not measured rather than read high. A milder
-slip tried first, the nmos cascode bias device MBQ of the bias block at 0.6 um in place of 1.2 um,
-left ota_gain at 60.05 dB at ff_hot (still met). At 0.8 um (tt and ss_cold) and 0.45 um (tt)
-ota_ac lost its operating point, so the fault would have been caught only by a failed run, and it
-was not used. These were `signoff sim` runs of ota_ac at 40 MS/s on patched copies.
+**The ladder fault is not caught.** The th5 wire one tap high moves both thresholds by 125 mV,
+beyond the comparator bench's 80 mV binary search. The bench's check at the found point then fails,
+so threshold_hi_10msps is not measured at any corner. In the CI run of commit 6247814 signoff
+reported the fault as not caught, because it counts only a row that goes from pass to fail, and
+oropipe ended in SIGNOFF FAIL. The fault stays as a listed miss on signoff/pending. A search wide
+enough to read it would change the comparator bench, whose 120 mismatch samples could not be rerun
+in that session.
+
+**A model-moving fault that a row reads.** A shorter nmos cascode bias device (MBQ) in the bias
+block was tried first. At 0.6 um in place of 1.2 um it left ota_gain at 60.05 dB at ff_hot (still
+met), and at 0.8 um (tt and ss_cold) and 0.45 um (tt) ota_ac lost its operating point. These were
+`signoff sim` runs of ota_ac at 40 MS/s on patched copies. The fault now planted gives the OTA's
+nmos cascodes the input pair's 0.45 um length in the schematic and the layout script alike, so LVS
+still matches. `signoff run signoff/ota.toml` on a clean copy read gain_swing 56.9 dB at ff_hot and
+40 MS/s under it (63.1 dB without it), and the fault was caught.
