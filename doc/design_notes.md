@@ -567,4 +567,7 @@ met), and at 0.8 um (tt and ss_cold) and 0.45 um (tt) ota_ac lost its operating 
 `signoff sim` runs of ota_ac at 40 MS/s on patched copies. The fault now planted gives the OTA's
 nmos cascodes the input pair's 0.45 um length in the schematic and the layout script alike, so LVS
 still matches. `signoff run signoff/ota.toml` on a clean copy read gain_swing 56.9 dB at ff_hot and
-40 MS/s under it (63.1 dB without it), and the fault was caught.
+40 MS/s under it (63.1 dB without it), and the fault was caught. A `signoff sim` of the model bench on the
+patched copy at ff_hot and 40 MS/s read the model's gain_db at 61.55 dB (68.18 dB without the
+fault) and inl_lsb at 0.213 LSB (0.121 LSB), while agreement_lsb stayed at 0.061 LSB, because the
+model takes its gain from the same OTA.
